@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings plots test signoff replay pending
+.PHONY: setup typical corners crossings replay_record plots test signoff replay pending
 
 # Python packages that the project imports
 PACKAGES := numpy matplotlib pytest
@@ -45,6 +45,16 @@ runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/*
 	  echo "Schematic, written by make crossings."; echo; \
 	  cat build/crossings/$*/spec/table.md; echo; echo '```'; \
 	  grep -E '^[a-z0-9_]+ [a-z0-9_]+( mismatch)?: ' build/crossings.$*.log | tr ',' '\n'; echo '```'; } > $@
+
+# IF offset samples with and without the replay deck, outside CI
+replay_record: runs/replay_independence.md
+
+runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/*
+	@mkdir -p runs build
+	signoff sim crossings/laimix_replay.toml testmode testmode_circuit --corner ss_cold --samples 30 \
+	  --out build/replay > build/replay.log 2>&1 || { tail -5 build/replay.log; exit 1; }
+	python3 benches/replay_record.py build/replay $@ \
+	  "$$(sed -n 's/^Not a sign-off. \([^;]*\);.*/\1/p' build/replay.log | head -1)"
 
 # datasheet plots from the last sign-off run and the crossing records
 plots: setup

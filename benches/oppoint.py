@@ -6,10 +6,10 @@ from benches import spice
 
 # replay device, drain net, source net, and the LOPOL states it conducts in
 DEVICES = [
-    ("xrsp", "rfp",   None,  (0, 1)),
-    ("xrsn", "rfn",   None,  (0, 1)),
-    ("xrcp", "c_csp", "rfp", (0, 1)),
-    ("xrcn", "c_csn", "rfn", (0, 1)),
+    ("xrsp", "c_rfp", None,    (0, 1)),
+    ("xrsn", "c_rfn", None,    (0, 1)),
+    ("xrcp", "c_csp", "c_rfp", (0, 1)),
+    ("xrcn", "c_csn", "c_rfn", (0, 1)),
     ("xra1", "c_outp", "c_csp", (0,)),
     ("xrb2", "c_outn", "c_csn", (0,)),
     ("xra2", "c_outn", "c_csp", (1,)),
@@ -20,12 +20,8 @@ MODELS = {"xrs": "sky130_fd_pr__nfet_01v8", "xrc": "sky130_fd_pr__nfet_01v8",
           "xra": "sky130_fd_pr__nfet_01v8_lvt", "xrb": "sky130_fd_pr__nfet_01v8_lvt",
           "xro": "sky130_fd_pr__nfet_01v8", "xrl": "sky130_fd_pr__pfet_01v8_lvt"}
 
-NETS = ["c_vdd", "rfp", "rfn", "c_csp", "c_csn", "c_outp", "c_outn", "ifp", "c_vbn", "c_vbcg",
-        "c_vbl", "c_gp", "c_gn"]
-
+# mixer deck: no replay devices, so its mismatch draws are its own
 DECK = """
-.include {probes}
-
 .param polarity=0
 
 * test mode, LO source at 0 V
@@ -45,8 +41,21 @@ foreach polarity 0 1
   alterparam polarity=$polarity
   reset
   op
-{prints}
+{nets}
 end
+.endc
+.end
+"""
+
+# replay deck: bare devices on one state's recorded nets
+REPLAY = """
+{sources}
+
+.control
+set num_threads=1
+option numdgt=8
+op
+{quantities}
 .endc
 .end
 """
@@ -56,24 +65,35 @@ def quantity(device, name):
     return f"@m.{device}.xm.m{MODELS[device[:3]]}[{name}]"
 
 
-def prints():
-    lines = []
-    for net in NETS:
-        lines.append(f"  let value = v({net})")
-        lines.append(f'  echo "v_{net}_$polarity = $&value"')
-    for device in [row[0] for row in DEVICES] + ["xrota"]:
-        lines.append(f"  let value = {quantity(device, 'vdsat')}")
-        lines.append(f'  echo "vdsat_{device}_$polarity = $&value"')
-    for device in ("xrlp", "xrln"):
-        lines.append(f"  let value = abs({quantity(device, 'vth')})")
-        lines.append(f'  echo "vth_{device}_$polarity = $&value"')
+def echo(name, expression):
+    return f"  let value = {expression}\n  echo \"{name} = $&value\""
+
+
+def circuit_nets(nets):
+    lines = [echo(f"v_{net}_$polarity", f"v({node})") for net, node in nets.items()]
+    lines.append(echo("v_ifp_$polarity", "v(ifp)"))
+    return "\n".join(lines)
+
+
+def replay_quantities(state):
+    lines = [echo(f"vdsat_{device}_{state}", quantity(device, "vdsat"))
+             for device in [row[0] for row in DEVICES] + ["xrota"]]
+    lines += [echo(f"vth_{device}_{state}", f"abs({quantity(device, 'vth')})")
+              for device in ("xrlp", "xrln")]
     return "\n".join(lines)
 
 
 def main():
-    deck = spice.preamble("* laimix operating point: headroom by replay")
-    deck += DECK.format(probes=spice.ROOT / "benches" / "probes.sp", prints=prints())
-    values = spice.run("oppoint", deck)
+    nets = spice.replay_nets()
+    deck = spice.preamble("* laimix operating point: both LOPOL states")
+    values = spice.run("oppoint", deck + DECK.format(nets=circuit_nets(nets)))
+
+    # replay devices carry their own mismatch draws
+    for state in (0, 1):
+        voltages = dict(zip(nets, spice.require(values, [f"v_{net}_{state}" for net in nets], "oppoint")))
+        deck = spice.replay_preamble(f"* laimix operating point: replay, LOPOL {state}")
+        deck += REPLAY.format(sources=spice.dc_sources(voltages), quantities=replay_quantities(state))
+        values.update(spice.run(f"oppoint_replay_{state}", deck))
 
     def voltage(net, state):
         if net is None:
@@ -106,7 +126,7 @@ def main():
         figures[f"load_x_lopol{state}"] = min(positions)
         figures[f"load_drop_lopol{state}_mv"] = (supply - voltage("c_outp", state)) * 1e3
 
-        for net in ("rfp", "c_csp", "c_outp", "ifp", "c_vbcg"):
+        for net in ("c_rfp", "c_csp", "c_outp", "ifp", "c_vbcg"):
             figures[f"{net.removeprefix('c_')}_lopol{state}_mv"] = voltage(net, state) * 1e3
     spice.report(figures)
 

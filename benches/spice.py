@@ -26,17 +26,56 @@ def environment():
     return [pathlib.Path(os.environ[name]) for name in names]
 
 
+def deck_head(title, files):
+    """Title line and includes of a bench deck."""
+    return "\n".join([title, *(f".include {path}" for path in files), ""])
+
+
 def preamble(title):
     """Title, models and cells of a bench deck, with the mixer's top level."""
     header, netlist, _ = environment()
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'cells' / 'laimix.sp'}",
-        f".include {ROOT / 'benches' / 'replay.sp'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-        ""])
+    return deck_head(title, [header, netlist, ROOT / "cells" / "laimix.sp",
+                             ROOT / "benches" / "fixture.sp"])
+
+
+def replay_preamble(title):
+    """Title, models and replay devices of a companion deck, with no mixer.
+
+    The replay devices take their own mismatch draws here, so a sampled
+    mixer deck draws the same whether or not its nets are replayed."""
+    header, _, _ = environment()
+    return deck_head(title, [header, ROOT / "benches" / "replay.sp", ROOT / "benches" / "probes.sp"])
+
+
+def replay_nets():
+    """Replay net and the mixer node it copies, from benches/copies.sp."""
+    nets = {}
+    for line in (ROOT / "benches" / "copies.sp").read_text().splitlines():
+        match = re.match(r"^B\w+\s+(c_\w+)\s+0\s+V=v\(([\w.]+)\)\s*$", line)
+        if match:
+            nets[match.group(1)] = match.group(2)
+        elif line.strip() and not line.startswith("*"):
+            raise SimulationError(f"copies.sp: unparsed line: {line}")
+    if not nets:
+        raise SimulationError("copies.sp: no replay nets")
+    return nets
+
+
+def dc_sources(voltages):
+    """One DC source a replay net."""
+    return "\n".join(f"VR_{net} {net} 0 {value:.9g}" for net, value in voltages.items())
+
+
+def pwl_sources(time, waveforms):
+    """One piecewise-linear source a replay net, from a recorded transient."""
+    lines = []
+    for net, values in waveforms.items():
+        points = [f"{t:.6e} {v:.6e}" for t, v in zip(time, values)]
+        lines.append(f"VR_{net} {net} 0 pwl(")
+        for start in range(0, len(points), 8):
+            lines.append("+ " + " ".join(points[start:start + 8]))
+        lines.append("+ )")
+    return "\n".join(lines)
 
 
 def run(name, deck):
