@@ -42,7 +42,10 @@ runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/*
 	  --out build/crossings/$* > build/crossings.$*.log 2>&1 \
 	  || { tail -5 build/crossings.$*.log; exit 1; }
 	{ echo "# Crossing $(firstword $(subst ., ,$*)), bench $(lastword $(subst ., ,$*))"; echo; \
-	  echo "Schematic, written by make crossings."; echo; \
+	  echo "Written by make crossings: $$(sed -n 's/^Not a sign-off. \([^;]*\);.*/\1/p' build/crossings.$*.log | head -1)."; \
+	  echo "In the sampled benches (oppoint, testmode) the replay figures (headroom, V_dsat,"; \
+	  echo "delta, switching factor) come from replay devices in a companion deck, which"; \
+	  echo "carry their own mismatch draws."; echo; \
 	  cat build/crossings/$*/spec/table.md; echo; echo '```'; \
 	  grep -E '^[a-z0-9_]+ [a-z0-9_]+( mismatch)?: ' build/crossings.$*.log | tr ',' '\n'; echo '```'; } > $@
 
