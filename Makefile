@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings plots test signoff replay pending
+.PHONY: setup typical corners crossings plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
 PACKAGES := numpy matplotlib pytest
@@ -64,3 +64,16 @@ replay:
 
 pending:
 	@cat signoff/pending
+
+# drawn core, Magic in batch; build/layout holds the .mag cells and the GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/laimix_core.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/laimix_core.gds || { tail -20 build/layout.log; exit 1; }
+
+# PNG of the drawn core for the datasheet
+layout_plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/laimix_core.gds doc/laimix_core.png
