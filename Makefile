@@ -19,11 +19,11 @@ setup:
 	  python3 -m pip install --no-cache-dir --quiet $(PACKAGES)
 
 # mixer at the typical corner, gain and power
-typical: setup replay
+typical: setup replay layout
 	$(SIM) mixer --corner tt
 
 # every bench at every corner
-corners: replay
+corners: replay layout
 	for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do $(SIM) $$bench --corner $$corner || exit 1; done; \
 	done
@@ -50,13 +50,15 @@ runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/*
 plots: setup
 	python3 -m doc.plot_datasheet
 
-# unit tests, then the whole sign-off run
-test: setup
+# unit tests, then the whole sign-off run and the drawn core's own
+test: setup layout
 	python3 -m pytest -q
 	signoff run $(CONFIG)
+	signoff run signoff/laimix_core.toml
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/laimix_core.toml
 
 # replay devices follow the cell files
 replay:

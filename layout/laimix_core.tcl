@@ -86,31 +86,33 @@ proc pin {name layer x1 y1 x2 y2 {index {}}} {
     }
 }
 
-# A dummy on its own diffusion with drain, gate and source on one rail, so
-# LVS drops it. The strips run to the rail's tap strip and the gate contact
-# is tied to the strips on the far side.
-proc nfet_dummy {cell name x y w pitch tap} {
+# A dummy sits on its own diffusion with drain, gate and source on one rail,
+# so LVS drops it. Its strips run to the rail's tap strip and its gate
+# contact is tied to the strips on the far side. A one-sided gate contact
+# moves the generated cell's origin off the diffusion centre (0.155 um for
+# these nfets, 0.18 um for the pfet), so the dummy is placed by its diffusion.
+proc nfet_dummy {cell name x y w offset tap} {
     set origin [expr {$y + 0.155}]
     place $cell $name $x $origin
     set top [expr {$y + $w / 2.0}]
     set bottom [expr {$y - $w / 2.0}]
     foreach side {-1 1} {
-        set strip [expr {$x + $side * $pitch}]
+        set strip [expr {$x + $side * $offset}]
         rect metal1 [expr {$strip - 0.115}] [expr {$tap - 0.15}] [expr {$strip + 0.115}] $bottom
     }
-    rect metal1 [expr {$x - $pitch - 0.115}] [expr {$top - 0.06}] [expr {$x + $pitch + 0.115}] [expr {$top + 0.39}]
+    rect metal1 [expr {$x - $offset - 0.115}] [expr {$top - 0.06}] [expr {$x + $offset + 0.115}] [expr {$top + 0.39}]
 }
 
-proc pfet_dummy {cell name x y w pitch tap} {
+proc pfet_dummy {cell name x y w offset tap} {
     set origin [expr {$y - 0.18}]
     place $cell $name $x $origin
     set top [expr {$y + $w / 2.0}]
     set bottom [expr {$y - $w / 2.0}]
     foreach side {-1 1} {
-        set strip [expr {$x + $side * $pitch}]
+        set strip [expr {$x + $side * $offset}]
         rect metal1 [expr {$strip - 0.115}] $top [expr {$strip + 0.115}] [expr {$tap + 0.15}]
     }
-    rect metal1 [expr {$x - $pitch - 0.115}] [expr {$bottom - 0.435}] [expr {$x + $pitch + 0.115}] [expr {$bottom + 0.06}]
+    rect metal1 [expr {$x - $offset - 0.115}] [expr {$bottom - 0.435}] [expr {$x + $offset + 0.115}] [expr {$bottom + 0.06}]
 }
 
 # ---------------------------------------------------------------- devices
@@ -279,8 +281,8 @@ lassign [quad_row $quad $quad_end quad_csn $y_qc $tap_qc 15.0] qc_drain qc_sourc
 lassign [quad_row $quad $quad_end quad_csp $y_qb $tap_qb 13.0] qb_drain qb_source
 
 # LO lines between the rows: GP joins XM1 (upper left) to XM4 (lower right)
-# and GN joins XM2 (upper right) to XM3 (lower left), mirror images of each
-# other so both lines carry the same wiring.
+# and GN joins XM2 (upper right) to XM3 (lower left). The two are drawn as
+# mirror images so that they load the LO buffer equally.
 set y_gp 20.2
 set y_gn 19.2
 rect metal3 -4.3 [expr {$y_gp - 0.3}] 4.3 [expr {$y_gp + 0.3}]
