@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 drc off
+units internal
 snap internal
 set out build/layout
 file mkdir $out
