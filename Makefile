@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings replay_record plots test signoff replay pending
+.PHONY: setup typical corners crossings replay_record plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
 PACKAGES := numpy matplotlib pytest
@@ -19,11 +19,11 @@ setup:
 	  python3 -m pip install --no-cache-dir --quiet $(PACKAGES)
 
 # mixer at the typical corner, gain and power
-typical: setup replay
+typical: setup replay layout
 	$(SIM) mixer --corner tt
 
 # every bench at every corner
-corners: replay
+corners: replay layout
 	for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do $(SIM) $$bench --corner $$corner || exit 1; done; \
 	done
@@ -33,9 +33,9 @@ CROSSINGS        := ff_cold_reshigh ff_cold_reshigh_lowv ff_hot_lowv ss_cold_res
 CROSSING_BENCHES := oppoint loops testmode mixer
 CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),runs/crossings/$(c).$(b).md))
 
-crossings: replay $(CROSSING_RUNS)
+crossings: replay layout $(CROSSING_RUNS)
 
-runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/*
+runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/* layout/*.tcl
 	@mkdir -p runs/crossings build
 	signoff sim crossings/laimix_crossings.toml $(lastword $(subst ., ,$*)) \
 	  --corner $(firstword $(subst ., ,$*)) $(if $(filter oppoint testmode,$(lastword $(subst ., ,$*))),--samples 30) \
@@ -50,9 +50,9 @@ runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/*
 	  grep -E '^[a-z0-9_]+ [a-z0-9_]+( mismatch)?: ' build/crossings.$*.log | tr ',' '\n'; echo '```'; } > $@
 
 # IF offset samples with and without the replay deck, outside CI
-replay_record: runs/replay_independence.md
+replay_record: layout runs/replay_independence.md
 
-runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/*
+runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/* layout/*.tcl
 	@mkdir -p runs build
 	signoff sim crossings/laimix_replay.toml testmode testmode_circuit --corner ss_cold --samples 30 \
 	  --out build/replay > build/replay.log 2>&1 || { tail -5 build/replay.log; exit 1; }
@@ -63,13 +63,15 @@ runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/*
 plots: setup
 	python3 -m doc.plot_datasheet
 
-# unit tests, then the whole sign-off run
-test: setup
+# unit tests, then the whole sign-off run and the drawn core's own
+test: setup layout
 	python3 -m pytest -q
 	signoff run $(CONFIG)
+	signoff run signoff/laimix_core.toml
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/laimix_core.toml
 
 # replay devices follow the cell files
 replay:
@@ -77,3 +79,16 @@ replay:
 
 pending:
 	@cat signoff/pending
+
+# drawn core, Magic in batch; build/layout holds the .mag cells and the GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/laimix_core.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/laimix_core.gds || { tail -20 build/layout.log; exit 1; }
+
+# PNG of the drawn core for the datasheet
+layout_plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/laimix_core.gds doc/laimix_core.png

@@ -5,6 +5,9 @@
 * ----------------------------------------------------------------------------
 
 .include cells/laimix.sp
+.include cells/laimix_replica.sp
+.include cells/laimix_lobuf.sp
+.include cells/laimix_ifbuf.sp
 .include benches/fixture.sp
 
 .param polarity=0

@@ -171,3 +171,93 @@ The two cases are listed in the following table.
      - Compensate for 45 degrees at that crossing and run the loops bench
        there. The design reads 62 degrees at 1.98 V.
      - loops bench at ff_cold_reshigh and ff_cold_reshigh_lowv.
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed as netlists and waveforms and rerun at the three
+corners, and the changed plan was read once more against the next step. The
+findings and what covers each are listed in the following table. The figures
+of the failing cases are those of the reviews, on the first-cut schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - serious
+     - In mixing mode with no LO both quad gates settled at 0 V after a
+       supply ramp, so all four switches were off and the input was
+       unmatched. The startup row read only bias nets, and the mixer bench
+       started from the TEST = 1 operating point.
+     - With no LO the LO buffer rests with both gates high, the static end
+       of make-before-break. Both gates low never occurs.
+     - startup bench, supply ramp with the LO absent, reading the RF nodes,
+       the common sources and the IF common mode at every corner. lorange
+       starts with TEST = 0 from time zero.
+   * - R16
+     - serious
+     - At ss_cold with an LO of 0.15 V peak per side the first inverter's
+       gain was about 1, the gates drifted low and the mixer stopped mixing.
+     - The buffer mixes make-before-break from 0.15 to 0.6 V peak per side
+       at every corner.
+     - lorange bench and the project rows lorange_low and lorange_high
+       (gain of at least 10 dB at both LO levels, every corner), with the
+       both-off time beside each gain.
+   * - R17
+     - serious
+     - Powered up with the LO running, the core was still unbiased 400 ns
+       after the ramp, and ss_cold took about 4 us. The row passed because it
+       read only bias nets.
+     - The figure covers the core nets with the LO present and absent. A
+       start-up pull-down on VBL holds the loads on while the supply ramps.
+     - startup row at every corner over the bias nets, RF nodes, common
+       sources and IF common mode.
+   * - R18
+     - minor
+     - Replay devices in a sampled deck took mismatch draws ahead of the
+       mixer's, so adding them moved the sampled offsets.
+     - The sampled benches (oppoint, testmode) run the mixer deck without
+       replay devices, and the replay in a companion deck fed with the
+       recorded net voltages. Replay figures carry the replay devices' own
+       draws.
+     - runs/replay_independence.md (make replay_record): the 30 IF offset
+       samples at ss_cold, with and without the replay, are the same.
+   * - R19
+     - minor
+     - The IF pole was near 210 MHz at ff_hot on the schematic, close to the
+       200 MHz bar before any wiring was drawn.
+     - The IF pole bar holds at every corner on the extracted core.
+     - Project row if_pole (testmode bench, RF nodes to IF pins) at every
+       corner, and in the crossing records of make crossings.
+   * - R20
+     - serious
+     - A row-end dummy sharing diffusion with a real device, gate on VSS,
+       would be kept by LVS, so the clean core would fail and the layout
+       fault could never turn a pass into a fail.
+     - Dummies that the schematic does not list have drain, gate and source
+       on one rail, on their own diffusion.
+     - lvs of laimix_core passes, and the layout fault
+       tests/faults/quad_dummy_on_gp.patch fails lvs.
+   * - R21
+     - serious
+     - With the LO present the LO ripple on CSP, VBL and the IF common mode
+       was wider than the 1 % band, so every net read as settling at the end
+       of the window.
+     - Each net is averaged over whole LO periods before the 1 % test, the LO
+       input bias is the mean of the two self-biased nodes, and each segment
+       takes its final value and time origin from its own event.
+     - startup bench at every corner.
+   * - R22
+     - serious
+     - An LO-present transient costs about 90 ms of CPU a nanosecond, so a
+       20 us window would pass signoff's run limit.
+     - Only the LO-absent ramp runs a long window. The LO-present ramp runs a
+       short window at the 611 MHz band's LO, and a net not settled in it
+       voids the run.
+     - startup bench run time, recorded in the README with the CI wall time.
