@@ -53,14 +53,19 @@ foreach polarity 0 1
   echo "gain_re_$polarity = $&gain_re"
   echo "gain_im_$polarity = $&gain_im"
 
-  * IF path pole and droop at the IF pins, against the 20 MHz gain
-  ac dec 40 10e6 2e9
+  * IF poles at the core's IF node and at the IF pins, droop at the pins
+  ac dec 40 10e6 4e9
+  let node = db((v(xdut.outp) - v(xdut.outn)) / (v(rfp) - v(rfn)))
   let path = db((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
+  meas ac node_ref find node at=20e6
   meas ac path_ref find path at=20e6
   meas ac path_band find path at={band}
+  let node_rel = node - node_ref
   let path_rel = path - path_ref
+  meas ac node_pole when node_rel=-3 fall=1
   meas ac if_pole when path_rel=-3 fall=1
   let droop = path_band - path_ref
+  echo "node_pole_$polarity = $&node_pole"
   echo "if_pole_$polarity = $&if_pole"
   echo "if_droop_$polarity = $&droop"
 end
@@ -123,9 +128,9 @@ def main(replay=True):
     nets = spice.replay_nets()
     values = spice.run("testmode", circuit_deck(nets))
     names = ["offset_0", "offset_1", "gain_re_0", "gain_im_0", "gain_re_1", "gain_im_1",
-             "if_pole_0", "if_pole_1", "if_droop_0", "if_droop_1"]
+             "node_pole_0", "node_pole_1", "if_pole_0", "if_pole_1", "if_droop_0", "if_droop_1"]
     (offset_low, offset_high, re_low, im_low, re_high, im_high,
-     pole_low, pole_high, droop_low, droop_high) = spice.require(values, names, "testmode")
+     node_low, node_high, pole_low, pole_high, droop_low, droop_high) = spice.require(values, names, "testmode")
     gain_low = complex(re_low, im_low)
     gain_high = complex(re_high, im_high)
 
@@ -140,6 +145,7 @@ def main(replay=True):
         "offset_lopol0_mv":    offset_low * 1e3,
         "offset_lopol1_mv":    offset_high * 1e3,
         "offset_worst_mv":     worse_offset(offset_low, offset_high) * 1e3,
+        "if_node_pole_mhz":    min(node_low, node_high) / 1e6,
         "if_pole_mhz":         min(pole_low, pole_high) / 1e6,
         "if_droop_100_db":     min(droop_low, droop_high),
     }

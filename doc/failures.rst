@@ -91,3 +91,15 @@ The loops bench compared the two LO phase margins as vectors after the last
 ac run, but each ac run opens a plot of its own, so the vectors of the first
 phase were out of scope and the run failed at ff_hot. The margins are now
 carried as control variables.
+
+10. Test-mode IF path pole below 200 MHz at a hot crossing
+-----------------------------------------------------------
+
+On the extracted core the test-mode IF path, from the RF nodes to the IF
+pins, read its -3 dB point at 203 MHz at ff_hot and 199 MHz at ss_hot_reslow
+(testmode bench, if_pole_mhz). The core's IF node alone sat near 325 MHz. In
+test mode the followers also drive the tester pins (2 pF each through the
+transmission gates), and at hot corners their g_m and the gates' on
+resistance fall. The follower current was raised from 0.5 to 0.75 mA and the
+transmission gates were doubled, which gives 230 MHz at ss_hot_reslow and
+234 MHz at ff_hot for 1.1 mW more at tt.
