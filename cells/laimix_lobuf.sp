@@ -12,11 +12,12 @@
 XCC IN X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * self-biased input inverter
-* The output Y returns to the gate X through the feedback resistor from FB,
-* which is joined to Y one level up. The small devices hold the crowbar
-* current near 50 uA at the trip point, where the chain idles in test mode.
-XI1N Y X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI1P Y X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt on both sides: with regular devices the trip point at ss_cold leaves
+* both in weak inversion near 2 uA, and the stage loses the LO at 1.41 GHz.
+* At about 100 uA (ss_cold) to 630 uA (ff_hot) it gains about 14 dB there,
+* so an LO of 0.15 V peak still swings Y far past the next stage's offset.
+XI1N Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XI1P Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * feedback resistor
 * res_high_po, about 100 kohm at tt: with the coupling capacitor it sets a pole
@@ -25,10 +26,14 @@ XI1P Y X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 * moves the bias off the trip point.
 XRF FB X VSS sky130_fd_pr__res_high_po_0p35 l=100
 
-* limiting inverter
-* twice the input stage, which it loads lightly, to square the edges into the mux
-XI2N Z Y VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2P Z Y VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* limiting inverter, trip point offset
+* Its trip point sits 60 to 85 mV above the self-bias point of Y (about 10
+* sigma of mismatch), so with no LO Z rests high and both quad gates are held
+* high. The offset comes from a regular-threshold NMOS against the lvt input
+* stage and a stronger PMOS ratio; a same-flavour ratio alone gives 40 mV at
+* ss_cold but 140 mV at ff_hot, where the duty-cycle skew costs gain.
+XI2N Z Y VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XI2P Z Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * override mux, NAND-NAND
 * TEST high selects FORCE and TEST low selects the LO chain, so either rail can
