@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/laimix.toml
 SIM     := signoff sim $(CONFIG)
-BENCHES := mixer s11 testmode oppoint loops startup loadcompare
+BENCHES := mixer s11 testmode oppoint loops startup loadcompare lorange idle
 CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,

@@ -7,6 +7,7 @@
 .include cells/laimix.sp
 .include benches/replay.sp
 .include benches/fixture.sp
+.include benches/copies.sp
 .include benches/probes.sp
 
 .param frf=1430e6 fif=20e6 arf=2m alo=0.15
