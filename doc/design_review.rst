@@ -197,18 +197,19 @@ of the failing cases are those of the reviews, on the first-cut schematic.
        started from the TEST = 1 operating point.
      - With no LO the LO buffer rests with both gates high, the static end
        of make-before-break. Both gates low never occurs.
-     - startup bench, supply ramp with the LO absent, reading the RF nodes,
-       the common sources and the IF common mode at every corner. lorange
-       starts with TEST = 0 from time zero.
+     - Project row idle_gates (idle bench, lower gate over VDD from the end
+       of a supply ramp with no LO, every corner). The startup bench reads
+       the RF nodes, the common sources and the IF common mode with the LO
+       absent, and lorange mixes from the idle state.
    * - R16
      - serious
      - At ss_cold with an LO of 0.15 V peak per side the first inverter's
        gain was about 1, the gates drifted low and the mixer stopped mixing.
      - The buffer mixes make-before-break from 0.15 to 0.6 V peak per side
        at every corner.
-     - lorange bench and the project rows lorange_low and lorange_high
-       (gain of at least 10 dB at both LO levels, every corner), with the
-       both-off time beside each gain.
+     - lorange bench and the project rows gain_lo150 and gain_lo600 (gain of
+       at least 10 dB at both LO levels, every corner), with the both-off
+       time beside each gain.
    * - R17
      - serious
      - Powered up with the LO running, the core was still unbiased 400 ns

@@ -103,3 +103,27 @@ transmission gates), and at hot corners their g_m and the gates' on
 resistance fall. The follower current was raised from 0.5 to 0.75 mA and the
 transmission gates were doubled, which gives 230 MHz at ss_hot_reslow and
 234 MHz at ff_hot for 1.1 mW more at tt.
+
+11. All four switches off with no LO
+------------------------------------
+
+With no LO in mixing mode, each phase's self-biased inverter sat at its trip
+point, and the limiting inverter, drawn to the same ratio, idled mid-rail.
+The mux thresholds turned that into both quad gates at 0 V, so the RF nodes
+and common sources discharged and the input was unmatched. The limiting stage
+now trips 60 to 85 mV above the self-bias point (a regular-threshold NMOS
+against lvt devices), so with no LO both gates rest high. The feedback
+resistor was cut from about 100 to 20 kohm, because during a supply ramp the
+drop across it outweighed that offset in 13 of 300 mismatch samples at
+ss_cold.
+
+12. LO buffer stopped mixing at ss_cold with a weak LO
+------------------------------------------------------
+
+With regular-threshold devices the LO input inverter ran in weak inversion at
+ss_cold (about 2 uA) and lost 6 dB at 1.41 GHz, so an LO of 0.15 V peak per
+side could not keep the chain switching and both gates drifted low. The input
+stage is now lvt at 100 to 630 uA over the corners and gains 15 to 17 dB
+there. The pre-driver PMOS was widened from 8 to 12 um to take back the
+overlap that the idle offset adds, which had pushed gain_flatness to 2.89 dB
+at ss_cold.
