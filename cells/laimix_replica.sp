@@ -75,6 +75,17 @@ XIN_REF VBO    reference_shifted tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 n
 XMIRROR     mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMIRROR_OUT VBO    mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
+* ---- Start-up pull-down ----------------------------------------------------
+
+* The load gates ride up with VDD while the supply ramps, and the 5 uA tail
+* alone slews them down too slowly. While the replica drain sits low (load
+* gates too high) the inverter turns on a pull-down on VBL, and it lets go as
+* soon as the replica load takes the sink current. At the operating point the
+* replica drain is 0.45 V below VDD, so the pull-down gate sits at VSS.
+XSENSE_P pulldown replica VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSENSE_N pulldown replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPULL    VBL      pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- Estimated wire loads --------------------------------------------------
 
 * These stand for the routing until the block is drawn.
