@@ -9,7 +9,8 @@
 * LO of the 611 MHz band. Removal and return fall on whole LO periods, so the
 * restored sine continues in phase and the cancelling sources are exact.
 .param flo=591e6 alo=0.3 lo=0 tramp=200n
-.param toff={1893/flo} tback={2780/flo}
+.param toff={1893/flo} tback={2780/flo} tshort={3962/flo} tlong={tramp+20u}
+.csparam tlo={1/flo} tramp={tramp} toff={toff} tback={tback} tshort={tshort} tlong={tlong}
 
 * supply and reference ramp together from zero
 VDD   vdd   0 pwl(0 0 {tramp} {vdd})
@@ -48,14 +49,10 @@ RATN  atn 0 1meg
 .control
 set num_threads=1
 
-let tlo     = 1 / 591e6
-let tramp   = 200n
-let toff    = 1893 * tlo
-let tback   = 2780 * tlo
-let tlong   = tramp + 20u
-let tshort  = 3962 * tlo
 let periods = 16
 let tavg    = periods * tlo
+let samples = 1
+let step    = tlo
 let worst   = 0
 
 set nets = ( vbl vbn vbcg lo_bias rfp rfn csp csn if_cm )
@@ -68,23 +65,21 @@ set nets = ( vbl vbn vbcg lo_bias rfp rfn csp csn if_cm )
 foreach run 1 2
   if $run = 1
     alterparam lo=0
-    reset
-    let samples = 1
-    let step = tlo
-    save v(vdd) v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y)
-    + v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.csn) v(ifp) v(ifn)
-    tran $&step $&tlong 0 20n uic
   else
     alterparam lo=1
-    reset
     let samples = 32
     let step = tlo / samples
-    save v(vdd) v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y)
-    + v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.csn) v(ifp) v(ifn)
+  end
+  reset
+  save v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y)
+  + v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.csn) v(ifp) v(ifn)
+  if $run = 1
+    tran $&step $&tlong 0 20n uic
+  else
     tran $&step $&tshort 0 $&step uic
   end
 
-  linearize v(vdd) v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y)
+  linearize v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y)
   + v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.csn) v(ifp) v(ifn)
   let dt    = time[1] - time[0]
   let count = length(time)
@@ -140,9 +135,8 @@ foreach run 1 2
       let part  = mean[begin_index - width, end_index - width]
       let final = part[length(part) - 1]
 
-      * last time outside 1 % of the final value
-      * The band is held at 0.1 mV or more, the simulator's resolution on
-      * these nets, for a net that settles near 0 V.
+      * Last time outside 1 % of the final value. For a net that settles
+      * near 0 V the band is held at 0.1 mV, the simulator's resolution there.
       let band = 0.01 * abs(final)
       if band lt 100u
         let band = 100u

@@ -77,14 +77,20 @@ XMIRROR_OUT VBO    mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 a
 
 * ---- Start-up pull-down ----------------------------------------------------
 
-* The load gates ride up with VDD while the supply ramps, and the 5 uA tail
-* alone slews them down too slowly. While the replica drain sits low (load
-* gates too high) the inverter turns on a pull-down on VBL, and it lets go as
-* soon as the replica load takes the sink current. At the operating point the
-* replica drain is 0.45 V below VDD, so the pull-down gate sits at VSS.
+* The load gates ride up with VDD during a supply ramp, and the 5 uA tail
+* slews their 6.4 pF down at under 1 V/us. While the replica drain sits low
+* the inverter turns on a pull-down on VBL, which lets go once the replica
+* load carries the sink current. In operation the replica drain is 0.4 to
+* 0.5 V below VDD and the pull-down gate sits at VSS, so the loop never sees
+* it.
+
+* inverter 1 / 1 um, regular threshold: about 10 fF on the replica drain, and
+* the PMOS stays off at that V_sg (under 0.1 nA at ff_hot)
 XSENSE_P pulldown replica VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSENSE_N pulldown replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPULL    VBL      pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 1 / 1 um sinks about 80 uA at ss_cold, 13 V/us on the load gates
+XPULL VBL pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Estimated wire loads --------------------------------------------------
 
@@ -95,5 +101,6 @@ CWREPS replica_shifted   VSS 15f
 CWREFS reference_shifted VSS 15f
 CWMIR  mirror            VSS 15f
 CWVBO  VBO               VSS 20f
+CWPULL pulldown          VSS 5f
 
 .ends laimix_replica
