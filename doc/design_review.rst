@@ -215,8 +215,9 @@ of the failing cases are those of the reviews, on the first-cut schematic.
      - Powered up with the LO running, the core was still unbiased 400 ns
        after the ramp, and ss_cold took about 4 us. The row passed because it
        read only bias nets.
-     - The figure covers the core nets with the LO present and absent. A
-       start-up pull-down on VBL holds the loads on while the supply ramps.
+     - The figure covers the core nets with the LO present and absent. An
+       inverter on the replica drain holds a pull-down on VBL until the
+       replica load carries its current.
      - startup row at every corner over the bias nets, RF nodes, common
        sources and IF common mode.
    * - R18

@@ -127,3 +127,18 @@ stage is now lvt at 100 to 630 uA over the corners and gains 15 to 17 dB
 there. The pre-driver PMOS was widened from 8 to 12 um to take back the
 overlap that the idle offset adds, which had pushed gain_flatness to 2.89 dB
 at ss_cold.
+
+13. Start-up row read only the bias nets
+----------------------------------------
+
+With the LO running, the core was still unbiased several hundred
+nanoseconds after a 200 ns supply ramp. The load gates (VBL) rode up with
+VDD, and the replica OTA's 5 uA tail pulled their 6.4 pF down slowly. The
+start-up bench read only the bias nets and took its last sample as the final
+value, so the row passed. An inverter on the replica drain now holds a
+pull-down on VBL until the replica load carries its sink current. The bench
+reads the RF nodes, the common sources and the IF common mode as well, each
+averaged over 16 LO periods, with the LO absent, present, removed and
+returned. On that bench the first-cut replica settled in 1.13, 1.17 and
+1.18 us (tt, ss_cold, ff_hot, schematic), and the pull-down brought this to
+0.62, 0.67 and 0.87 us.
