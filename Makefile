@@ -33,6 +33,10 @@ CROSSINGS        := ff_cold_reshigh ff_cold_reshigh_lowv ff_hot_lowv ss_cold_res
 CROSSING_BENCHES := oppoint loops testmode mixer
 CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),runs/crossings/$(c).$(b).md))
 
+# netlists that a run in folder $(1) simulated, from its cells file
+netlists = $$(grep -h '^\* laimix' $$(find $(1) -name cells.spice | head -1) | sed 's/^\* //' | paste -sd ';' | sed 's/;/; /g')
+has_cells = test -n "$$(find $(1) -name cells.spice)" || { echo "no cells file under $(1)"; exit 1; }
+
 crossings: replay layout $(CROSSING_RUNS)
 
 runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/* layout/*.tcl
@@ -41,8 +45,9 @@ runs/crossings/%.md: crossings/laimix_crossings.toml cells/*.sp benches/* layout
 	  --corner $(firstword $(subst ., ,$*)) $(if $(filter oppoint testmode,$(lastword $(subst ., ,$*))),--samples 30) \
 	  --out build/crossings/$* > build/crossings.$*.log 2>&1 \
 	  || { tail -5 build/crossings.$*.log; exit 1; }
+	@$(call has_cells,build/crossings/$*)
 	{ echo "# Crossing $(firstword $(subst ., ,$*)), bench $(lastword $(subst ., ,$*))"; echo; \
-	  echo "Written by make crossings: $$(sed -n 's/^Not a sign-off. \([^;]*\);.*/\1/p' build/crossings.$*.log | head -1)."; \
+	  echo "Written by make crossings. Netlists: $(call netlists,build/crossings/$*)."; \
 	  echo "In the sampled benches (oppoint, testmode) the replay figures (headroom, V_dsat,"; \
 	  echo "delta, switching factor) come from replay devices in a companion deck, which"; \
 	  echo "carry their own mismatch draws."; echo; \
@@ -56,8 +61,9 @@ runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/* l
 	@mkdir -p runs build
 	signoff sim crossings/laimix_replay.toml testmode testmode_circuit --corner ss_cold --samples 30 \
 	  --out build/replay > build/replay.log 2>&1 || { tail -5 build/replay.log; exit 1; }
+	@$(call has_cells,build/replay)
 	python3 benches/replay_record.py build/replay $@ \
-	  "$$(sed -n 's/^Not a sign-off. \([^;]*\);.*/\1/p' build/replay.log | head -1)"
+	  "$(call netlists,build/replay)"
 
 # datasheet plots from the last sign-off run and the crossing records
 plots: setup

@@ -55,8 +55,8 @@ The review's findings are listed in the following table.
        model inputs would fail to run once the core is extracted.
      - No device probes in the circuit. Benches replay net voltages on bare
        kit devices of the same sizes (benches/replay.sp).
-     - oppoint, testmode and mixer read the replay devices today. The run on
-       the extracted core is *pending* (core layout).
+     - oppoint, testmode and mixer read the replay devices, and every row of
+       signoff/laimix.toml runs on the extracted core.
    * - R5
      - serious
      - The replica loop and the LO self-bias loops closed inside one cell, so
@@ -91,7 +91,8 @@ The review's findings are listed in the following table.
      - minor
      - An IF pole of 150 MHz loses 1.6 dB at 100 MHz, not 1 dB.
      - The IF pole must stay above 200 MHz at ss_cold.
-     - The model's IF sweep (*pending*).
+     - Project row if_pole (testmode bench) at every corner. The model's IF
+       sweep is *pending*.
    * - R10
      - serious
      - With the kit's lvt PMOS threshold the load gate VBL can fall to the
@@ -114,8 +115,8 @@ The review's findings are listed in the following table.
      - minor
      - An extracted core costs about four times the schematic's time a point.
      - Windows kept as short as coherence allows.
-     - CI wall time in the README for the schematic. The extracted figure is
-       *pending* (core layout).
+     - CI wall time in the README, for the schematic and for the extracted
+       core.
    * - R13
      - serious
      - Dividing by the source setting instead of the pin voltage reads 5 to
@@ -137,8 +138,8 @@ The review's findings are listed in the following table.
 A second reading of the plan against the specification found two cases at the
 crossing of fast transistors, -40 C and high resistors, where the plan allowed
 a load position x = V_ov / V_ds of 1.1. Both hold for the plan as written. The
-design already clears them, as the runs named below show (schematic, made by
-make crossings and kept in runs/crossings).
+design already clears them, as the runs named below show (extracted core,
+made by make crossings and kept in runs/crossings).
 
 The two cases are listed in the following table.
 
@@ -158,8 +159,8 @@ The two cases are listed in the following table.
        part in ten would saturate and lose the IF common mode. Mismatch was
        sampled only at ss_cold.
      - Hold x at 1.2 or more at that crossing and sample mismatch there.
-       With 160 / 2.5 um loads the design reads x = 1.47 at 1.98 V and
-       1.46 at 1.62 V, and the least of 30 mismatch samples is 1.37.
+       With 160 / 2.5 um loads the design reads x = 1.45 at 1.98 V and
+       1.44 at 1.62 V, and the least of 30 mismatch samples is 1.37.
      - oppoint and testmode with 30 samples at ff_cold_reshigh and
        ff_cold_reshigh_lowv: load_x, IF DC and the worse-state offset.
    * - S2
@@ -169,7 +170,7 @@ The two cases are listed in the following table.
        puts it near 27 degrees. The stability row ran only at the three
        locked corners.
      - Compensate for 45 degrees at that crossing and run the loops bench
-       there. The design reads 62 degrees at 1.98 V.
+       there. The design reads 63 degrees at 1.98 V.
      - loops bench at ff_cold_reshigh and ff_cold_reshigh_lowv.
 
 3. Review of the first cut

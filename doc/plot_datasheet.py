@@ -28,6 +28,12 @@ def figures(text):
     return found
 
 
+def core_netlist():
+    """Whether the sign-off run simulated the drawn core or its schematic."""
+    text = (SIGNOFF / "tt" / "cells.spice").read_text()
+    return "extracted core" if "laimix_core, extracted by Magic" in text else "schematic"
+
+
 def gains():
     rows = []
     for corner in CORNERS:
@@ -49,7 +55,7 @@ def plot_gain(path):
     axes.axhline(10, color="black", linewidth=0.8, linestyle="--", label="limit")
     axes.set_xticks(position, names, rotation=30, ha="right", fontsize=8)
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain to 20 MHz IF, schematic", fontsize=10)
+    axes.set_title(f"Conversion gain to 20 MHz IF, {core_netlist()}", fontsize=10)
     axes.legend(fontsize=8, ncol=3, loc="upper right")
     axes.grid(axis="y", alpha=0.3)
     figure.tight_layout()
@@ -65,7 +71,7 @@ def plot_waveform(path):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4), dpi=100, sharex=True)
     axes[0].plot(time[window] * 1e9, (record["rfp"] - record["rfn"])[window] * 1e3, linewidth=0.4)
     axes[0].set_ylabel("RFP - RFN (mV)")
-    axes[0].set_title("1430 MHz RF in, 20 MHz IF out, tt, schematic", fontsize=10)
+    axes[0].set_title(f"1430 MHz RF in, 20 MHz IF out, tt, {core_netlist()}", fontsize=10)
     axes[1].plot(time[window] * 1e9, (record["ifp"] - record["ifn"])[window] * 1e3, linewidth=0.6)
     axes[1].set_ylabel("IFP - IFN (mV)")
     axes[1].set_xlabel("time (ns)")

@@ -1,27 +1,30 @@
 # Crossing ff_cold_reshigh_lowv, bench loops
 
-Schematic, written by make crossings.
+Written by make crossings. Netlists: laimix_core, extracted by Magic; laimix_replica; laimix_lobuf; laimix_ifbuf.
+In the sampled benches (oppoint, testmode) the replay figures (headroom, V_dsat,
+delta, switching factor) come from replay devices in a companion deck, which
+carry their own mismatch draws.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica-bias loop with the load gates as its load | at least 45 | 62.519 | deg | ff_cold_reshigh_lowv | 62.519 | 62.519 | met on the schematic |
-| Phase margin of the self-biased LO input stage | at least 45 | 94.453 | deg | ff_cold_reshigh_lowv | 94.453 | 94.453 | met on the schematic |
+| Phase margin of the replica-bias loop with the load gates as its load | at least 45 | 63.229 | deg | ff_cold_reshigh_lowv | 63.229 | 63.229 | met on the schematic |
+| Phase margin of the self-biased LO input stage | at least 45 | 93.972 | deg | ff_cold_reshigh_lowv | 93.972 | 93.972 | met on the schematic |
 
 ```
-loops ff_cold_reshigh_lowv: unity_replica=3.4141e+06
- phase_replica=-117.48
- replica_dc_gain_db=53.138
- replica_unity_mhz=3.4141
- replica_phase_margin_deg=62.519
- unity_lop=1.1874e+07
- phase_lop=-85.547
- lop_dc_gain_db=19.453
- lop_unity_mhz=11.874
- lop_phase_margin_deg=94.453
- unity_lon=1.1874e+07
- phase_lon=-85.547
- lon_dc_gain_db=19.453
- lon_unity_mhz=11.874
- lon_phase_margin_deg=94.453
- lo_bias_phase_margin_deg=94.453
+loops ff_cold_reshigh_lowv: unity_replica=3.2524e+06
+ phase_replica=-116.77
+ replica_dc_gain_db=53.133
+ replica_unity_mhz=3.2524
+ replica_phase_margin_deg=63.229
+ unity_lop=6.4408e+07
+ phase_lop=-86.028
+ lop_dc_gain_db=20.579
+ lop_unity_mhz=64.408
+ lop_phase_margin_deg=93.972
+ unity_lon=6.4408e+07
+ phase_lon=-86.028
+ lon_dc_gain_db=20.579
+ lon_unity_mhz=64.408
+ lon_phase_margin_deg=93.972
+ lo_bias_phase_margin_deg=93.972
 ```

@@ -1,54 +1,57 @@
 # Crossing ss_hot_reshigh, bench oppoint
 
-Schematic, written by make crossings.
+Written by make crossings. Netlists: laimix_core, extracted by Magic; laimix_replica; laimix_lobuf; laimix_ifbuf.
+In the sampled benches (oppoint, testmode) the replay figures (headroom, V_dsat,
+delta, switching factor) come from replay devices in a companion deck, which
+carry their own mismatch draws.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 | 149.42 | mV | ss_hot_reshigh | 149.42 | 149.42 | met on the schematic |
+| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 | 152.81 | mV | ss_hot_reshigh | 152.81 | 152.81 | met on the schematic |
 
 ```
-oppoint ss_hot_reshigh: headroom_mv=149.42
- headroom_sink_mv=157.24
- headroom_common_gate_mv=213.86
- headroom_switch_mv=149.42
+oppoint ss_hot_reshigh: headroom_mv=152.81
+ headroom_sink_mv=155.12
+ headroom_common_gate_mv=212.48
+ headroom_switch_mv=152.81
  vbl_lopol0_mv=246.37
  vbl_margin_lopol0_mv=158.72
- load_x_lopol0=1.7722
- load_drop_lopol0_mv=526.82
- rfp_lopol0_mv=472.02
- csp_lopol0_mv=779.16
- outp_lopol0_mv=1093.2
- ifp_lopol0_mv=376.26
+ load_x_lopol0=1.7808
+ load_drop_lopol0_mv=524.28
+ rfp_lopol0_mv=469.9
+ csp_lopol0_mv=776.68
+ outp_lopol0_mv=1095.7
+ ifp_lopol0_mv=350.55
  vbcg_lopol0_mv=1292.1
  vbl_lopol1_mv=246.37
  vbl_margin_lopol1_mv=158.72
- load_x_lopol1=1.7722
- load_drop_lopol1_mv=526.82
- rfp_lopol1_mv=472.02
- csp_lopol1_mv=779.16
- outp_lopol1_mv=1093.2
- ifp_lopol1_mv=376.26
+ load_x_lopol1=1.7808
+ load_drop_lopol1_mv=524.28
+ rfp_lopol1_mv=469.9
+ csp_lopol1_mv=776.68
+ outp_lopol1_mv=1095.7
+ ifp_lopol1_mv=350.55
  vbcg_lopol1_mv=1292.1
-oppoint ss_hot_reshigh mismatch: headroom_mv=133.8..155.76(sigma 5.26)
- headroom_sink_mv=150.57..169.36(sigma 4.02)
- headroom_common_gate_mv=199.08..219.41(sigma 4.37)
- headroom_switch_mv=133.8..157.52(sigma 5.4)
- vbl_lopol0_mv=241.78..253.85(sigma 2.76)
- vbl_margin_lopol0_mv=154.04..166.47(sigma 2.75)
- load_x_lopol0=1.7062..1.8091(sigma 0.0234)
- load_drop_lopol0_mv=517.84..543.05(sigma 5.75)
- rfp_lopol0_mv=465.04..484.69(sigma 4.09)
- csp_lopol0_mv=775.96..782.35(sigma 1.68)
- outp_lopol0_mv=1077..1102.2(sigma 5.75)
- ifp_lopol0_mv=364.98..384.96(sigma 4.84)
- vbcg_lopol0_mv=1282.5..1307(sigma 4.95)
- vbl_lopol1_mv=241.78..253.85(sigma 2.76)
- vbl_margin_lopol1_mv=154.04..166.47(sigma 2.75)
- load_x_lopol1=1.7051..1.8083(sigma 0.0234)
- load_drop_lopol1_mv=517.8..543.51(sigma 5.81)
- rfp_lopol1_mv=465.19..484.52(sigma 4.08)
- csp_lopol1_mv=776.53..781.99(sigma 1.46)
- outp_lopol1_mv=1076.5..1102.2(sigma 5.81)
- ifp_lopol1_mv=364.59..384.47(sigma 4.81)
- vbcg_lopol1_mv=1282.5..1307(sigma 4.95)
+oppoint ss_hot_reshigh mismatch: headroom_mv=140.41..157.72(sigma 4.01)
+ headroom_sink_mv=145.01..161.88(sigma 3.95)
+ headroom_common_gate_mv=202.33..222.26(sigma 4.68)
+ headroom_switch_mv=140.41..160.95(sigma 4.92)
+ vbl_lopol0_mv=239.77..254.62(sigma 3.2)
+ vbl_margin_lopol0_mv=151.79..167.5(sigma 3.52)
+ load_x_lopol0=1.7309..1.8284(sigma 0.0229)
+ load_drop_lopol0_mv=513.26..536.88(sigma 5.4)
+ rfp_lopol0_mv=459.21..478.38(sigma 4.25)
+ csp_lopol0_mv=774.1..781.48(sigma 1.71)
+ outp_lopol0_mv=1083.1..1106.7(sigma 5.4)
+ ifp_lopol0_mv=340.29..359.63(sigma 4.81)
+ vbcg_lopol0_mv=1280.9..1300.4(sigma 4.78)
+ vbl_lopol1_mv=239.77..254.62(sigma 3.2)
+ vbl_margin_lopol1_mv=151.79..167.5(sigma 3.52)
+ load_x_lopol1=1.7317..1.8319(sigma 0.0227)
+ load_drop_lopol1_mv=512.17..536.04(sigma 5.56)
+ rfp_lopol1_mv=459.38..478.59(sigma 4.26)
+ csp_lopol1_mv=773.76..779.64(sigma 1.54)
+ outp_lopol1_mv=1084..1107.8(sigma 5.56)
+ ifp_lopol1_mv=341..360.44(sigma 4.88)
+ vbcg_lopol1_mv=1280.9..1300.4(sigma 4.78)
 ```
