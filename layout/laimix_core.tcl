@@ -116,6 +116,25 @@ proc pfet_dummy {cell name x y w offset tap} {
     rect metal1 [expr {$x - $offset - 0.115}] [expr {$bottom - 0.435}] [expr {$x + $offset + 0.115}] [expr {$bottom + 0.06}]
 }
 
+# buses and strip vias of a two-device row on one diffusion
+# Odd strips go to the rail, and the even ones alternate between the devices'
+# drains, first bus A, then bus B.
+proc shared_row {fingers pitch span rail_edge a_bus b_bus rail_bus} {
+    rect metal2 -$span [lindex $a_bus 0] $span [lindex $a_bus 1]
+    rect metal2 -$span [lindex $b_bus 0] $span [lindex $b_bus 1]
+    rect metal2 -$rail_edge [lindex $rail_bus 0] $rail_edge [lindex $rail_bus 1]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {($k - $fingers / 2) * $pitch}]
+        if {$k % 2} {
+            strip_via $x {*}$rail_bus
+        } elseif {($k / 2) % 2 == 0} {
+            strip_via $x {*}$a_bus
+        } else {
+            strip_via $x {*}$b_bus
+        }
+    }
+}
+
 # ---------------------------------------------------------------- devices
 # Each w below is one finger; the schematic gives the total.
 
@@ -179,19 +198,7 @@ nfet_dummy $sink_end xsink_dummy_right  52.1 $y_sink 7.5 1.045 $tap_sink
 set rfp_bus [list [expr {$y_sink + 1.6}] [expr {$y_sink + 3.2}]]
 set rfn_bus [list [expr {$y_sink - 0.8}] [expr {$y_sink + 0.8}]]
 set vss_bus [list [expr {$y_sink - 3.2}] [expr {$y_sink - 1.6}]]
-rect metal2 -50.3 [lindex $rfp_bus 0] 50.3 [lindex $rfp_bus 1]
-rect metal2 -50.3 [lindex $rfn_bus 0] 50.3 [lindex $rfn_bus 1]
-rect metal2 -$vss_edge [lindex $vss_bus 0] $vss_edge [lindex $vss_bus 1]
-for {set k 0} {$k <= 48} {incr k} {
-    set x [expr {($k - 24) * $pitch}]
-    if {$k % 2} {
-        strip_via $x {*}$vss_bus
-    } elseif {($k / 2) % 2 == 0} {
-        strip_via $x {*}$rfp_bus
-    } else {
-        strip_via $x {*}$rfn_bus
-    }
-}
+shared_row 48 $pitch 50.3 $vss_edge $rfp_bus $rfn_bus $vss_bus
 foreach side {-1 1} {
     strip_via [expr {$side * ($vss_edge - 0.3)}] {*}$vss_bus
 }
@@ -304,19 +311,7 @@ pfet_dummy $load_end xload_dummy_right  46.93 $y_load 10 1.395 $tap_load
 set outp_bus [list [expr {$y_load + 2.0}] [expr {$y_load + 4.0}]]
 set outn_bus [list [expr {$y_load - 1.0}] [expr {$y_load + 1.0}]]
 set vdd_bus  [list [expr {$y_load - 4.0}] [expr {$y_load - 2.0}]]
-rect metal2 -44.8 [lindex $outp_bus 0] 44.8 [lindex $outp_bus 1]
-rect metal2 -44.8 [lindex $outn_bus 0] 44.8 [lindex $outn_bus 1]
-rect metal2 -$vdd_edge [lindex $vdd_bus 0] $vdd_edge [lindex $vdd_bus 1]
-for {set k 0} {$k <= 32} {incr k} {
-    set x [expr {($k - 16) * $pitch}]
-    if {$k % 2} {
-        strip_via $x {*}$vdd_bus
-    } elseif {($k / 2) % 2 == 0} {
-        strip_via $x {*}$outp_bus
-    } else {
-        strip_via $x {*}$outn_bus
-    }
-}
+shared_row 32 $pitch 44.8 $vdd_edge $outp_bus $outn_bus $vdd_bus
 
 rect metal1 -44.475 [expr {$y_load + 5.205}] 44.475 [expr {$y_load + 5.435}]
 

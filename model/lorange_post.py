@@ -2,12 +2,11 @@
 # lorange_post.py   gain and commutation at both ends of the LO range
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
 
-from model.mixer_post import measure
+from model.mixer_post import measure, report
 from model.record import RecordError
 
 RF_FREQUENCY = 1430e6
@@ -34,12 +33,7 @@ def main():
             (f"headroom_switch_lo{level}_mv",  result["headroom_switch"] * 1e3),
         ]
 
-    for name, value in figures:
-        if not math.isfinite(value):
-            sys.exit(f"lorange_post: {name} is not finite")
-
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    report("lorange_post", figures)
 
 
 if __name__ == "__main__":

@@ -61,6 +61,16 @@ def measure(path, rf_frequency, rf_periods):
     }
 
 
+def report(script, figures):
+    """Print each figure as 'name = value'; a figure that is not finite fails the run."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            sys.exit(f"{script}: {name} is not finite")
+
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -86,12 +96,7 @@ def main():
         ("headroom_cg_611_mv",      low["headroom_cg"] * 1e3),
         ("headroom_switch_611_mv",  low["headroom_switch"] * 1e3),
     ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            sys.exit(f"mixer_post: {name} is not finite")
-
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    report("mixer_post", figures)
 
 
 if __name__ == "__main__":
