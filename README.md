@@ -10,8 +10,9 @@ LO buffer squares up the LO sine and drives the quad make-before-break, a
 source-follower buffer drives the next IF stage, and a static test mode lets
 a production tester check the gain with no LO.
 
-This is a first cut on the schematic. Every block is transistors, the core
-is not drawn yet, and the model is not built yet (section 5).
+Every block is transistors. The core (common-gate pair, sinks, quad and
+loads) is drawn in Magic, and every row is simulated with its extraction and
+the other blocks on the schematic. The model is not built yet (section 6).
 
 ## 1. Block diagram
 
@@ -24,7 +25,7 @@ is not drawn yet, and the model is not built yet (section 5).
      VBN  VBCG  VBL                          GP         GN
       |    |     |                            |          |
 RFP ->+----+-----+----------------------------+----------+-----+
-RFN ->|                     laimix_core                        |
+RFN ->|                 laimix_core (drawn)                    |
       | CG pair + sinks  ->  quad  ->  triode loads            |
       +-------------------------------+-------------------------+
                                       | OUTP, OUTN
@@ -34,21 +35,20 @@ RFN ->|                     laimix_core                        |
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, listed in the
-following table. The currents come from a test-mode operating point at tt on
-the schematic, with each block on a supply of its own, in a one-off deck that
-is not kept in the project.
+following table. The currents are those that the mirror ratios set against
+the 100 uA reference.
 
-| Block | File | Contents | Current at tt |
-|---|---|---|---|
-| Input | cells/laimix_input.sp | common-gate nfet_01v8 pair (240 / 0.15 um), mirrored sinks (180 / 1.8 um) | 2 x 1.2 mA |
-| Quad | cells/laimix_quad.sp | four nfet_01v8_lvt switches (64 / 0.15 um) | (core) |
-| Loads | cells/laimix_load.sp | pfet_01v8_lvt triode loads (160 / 2.5 um) | (core) |
-| Core | cells/laimix_core.sp | the three above, with estimated wire loads | |
-| Replica | cells/laimix_replica.sp | IREF mirror, CG gate bias, res_high_po reference, replica load, five-transistor OTA | 0.51 mA, plus IREF |
-| LO buffer | cells/laimix_lobuf.sp | per phase: MIM coupling, self-biased inverter, limiting inverter, NAND-NAND override mux, skewed drivers | 0.34 mA idle, more when switching |
-| IF buffer | cells/laimix_ifbuf.sp | nfet_01v8_lvt followers, transmission gates to ATP/ATN | 2 x 0.5 mA |
-| Top level | cells/laimix.sp | laimix, laimix_open (loops brought out), laimix_resload (res_high_po loads) | |
-| Resistor-load core | cells/laimix_core_res.sp | the core with res_high_po loads of the same drop, for comparison | |
+| Block | File | Contents |
+|---|---|---|
+| Input | cells/laimix_input.sp | common-gate nfet_01v8 pair (240 / 0.15 um), mirrored sinks (180 / 1.8 um) at 1.2 mA each |
+| Quad | cells/laimix_quad.sp | four nfet_01v8_lvt switches (64 / 0.15 um) |
+| Loads | cells/laimix_load.sp | pfet_01v8_lvt triode loads (160 / 2.5 um) |
+| Core | cells/laimix_core.sp | the three above, drawn by layout/laimix_core.tcl |
+| Replica | cells/laimix_replica.sp | IREF mirror, CG gate bias, res_high_po reference, replica load, five-transistor OTA, start-up pull-down on VBL |
+| LO buffer | cells/laimix_lobuf.sp | per phase: MIM coupling, lvt self-biased inverter, offset limiting inverter, NAND-NAND override mux, skewed drivers |
+| IF buffer | cells/laimix_ifbuf.sp | nfet_01v8_lvt followers at 0.75 mA each, transmission gates to ATP/ATN |
+| Top level | cells/laimix.sp | laimix, laimix_open (loops brought out), laimix_resload (res_high_po loads), estimated loads of the wires between blocks |
+| Resistor-load core | cells/laimix_core_res.sp | the core with res_high_po loads of the same drop, for comparison |
 
 ## 2. Ports
 
@@ -58,67 +58,111 @@ The top cell `laimix` has the ports below.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | RFP, RFN | in | RF, 50 ohm per side, AC-coupled on the board |
-| LOP, LON | in | LO sine at RF minus IF, 0.3 V peak per side from 50 ohm, AC-coupled on chip |
+| LOP, LON | in | LO sine at RF minus IF, 0.15 to 0.6 V peak per side (0.3 V nominal) from 50 ohm, AC-coupled on chip |
 | IFP, IFN | out | IF to the next stage, 1 pF per side |
 | ATP, ATN | out | analog test pins, driven only when TEST = 1 |
 | IREF | in | 100 uA reference current |
 | TEST, LOPOL | in | static CMOS inputs |
 
-The test mode is decoded as below.
+The test mode is decoded as below. With TEST = 0 and no LO the buffer rests
+with both quad gates high, so the input stays biased and matched, and both
+gates are never low together.
 
 | TEST | LOPOL | GP | GN | Quad | IF sign |
 |---|---|---|---|---|---|
 | 0 | x | LO | LO, inverted | commutating | mixing |
+| 0 | x | VDD | VDD | all on (no LO) | none |
 | 1 | 0 | VDD | VSS | XM1, XM4 on | + |
 | 1 | 1 | VSS | VDD | XM2, XM3 on | - |
 
 ## 3. Results
 
-Every figure below comes from the schematic, with junction areas and
-estimated wire loads, in the run `signoff run signoff/laimix.toml` of this
-commit (build/signoff/laimix/spec/table.md). None comes from an extracted
-layout or from the model yet. The rows are listed in the following table.
+Every figure below comes from the run `signoff run signoff/laimix.toml` of
+.ci/run on a clean clone at commit 563cd4d, with the extracted core
+(Magic, wiring capacitance) and the other blocks on the schematic with
+estimated wire loads (build/signoff/laimix/spec/table.md). None comes from
+the model yet. The two mismatch rows also read the extracted core. signoff
+labels every row "met on the schematic" because the other blocks are not
+drawn, and each run's netlist names laimix_core as extracted by Magic. The
+rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Conversion gain, 1.43 GHz RF, 20 MHz IF | at least 10 dB | 17.1 dB | 24.2 dB | 13.3 dB | met on the schematic |
-| Gain at 611 MHz less gain at 1.43 GHz | within 3 dB | 0.82 dB | 1.60 dB | 0.47 dB | met on the schematic |
-| S11, worst of three bands, both LOPOL states | at most -8 dB | -18.5 dB | -15.2 dB | -19.6 dB | met on the schematic |
-| Supply power while mixing | at most 28 mW | 10.6 mW | | | met |
+| Conversion gain, 1.43 GHz RF, 20 MHz IF | at least 10 dB | 17.4 dB | 24.5 dB | 13.1 dB | met, extracted core |
+| Gain at 611 MHz less gain at 1.43 GHz | within 3 dB | 0.65 dB | 1.25 dB | 0.56 dB | met, extracted core |
+| S11, worst of three bands, both LOPOL states | at most -8 dB | -17.5 dB | -15.0 dB | -18.2 dB | met, extracted core |
+| Supply power while mixing | at most 28 mW | 12.2 mW | | | met |
 | Test-mode phase, LOPOL high against low | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met |
 | Test-mode yield, 30 mismatch samples | at least 0.93 | | 1.0 | | met |
-| IF offset, worse LOPOL state, 3 sigma of 30 samples | within 25 mV | | -17.1 to 19.8 mV | | met |
-| Least V_ds - V_dsat, sinks, CG devices, switches | at least 50 mV | | 223 mV | | met |
-| Replica loop phase margin | at least 45 deg | 75.2 deg | 61.2 deg | 83.1 deg | met |
-| LO self-bias phase margin | at least 45 deg | 92.2 deg | 85.5 deg | 95.6 deg | met |
-| Start-up after a supply ramp, to 1 % | at most 10 us | 0.49 us | 0.69 us | 0.36 us | met |
+| IF offset, worse LOPOL state, 3 sigma of 30 samples | within 25 mV | | -19.9 to 16.9 mV | | met |
+| Least V_ds - V_dsat, sinks, CG devices, switches | at least 50 mV | | 221 mV | | met |
+| Replica loop phase margin | at least 45 deg | 75.5 deg | 62.1 deg | 83.2 deg | met |
+| LO self-bias phase margin | at least 45 deg | 92.7 deg | 90.2 deg | 95.3 deg | met |
+| Start-up, worst net and segment, to 1 % | at most 10 us | 0.73 us | 0.76 us | 0.67 us | met |
+| Gain with the LO at 0.15 V peak per side (project row) | at least 10 dB | 17.4 dB | 24.5 dB | 13.0 dB | met |
+| Gain with the LO at 0.6 V peak per side (project row) | at least 10 dB | 17.4 dB | 24.4 dB | 13.2 dB | met |
+| Lower quad gate over VDD, no LO, after a supply ramp (project row) | at least 0.9 | 1.00 | 1.00 | 1.00 | met |
+| Test-mode IF path pole, RF nodes to IF pins (project row) | at least 200 MHz | 294 MHz | 282 MHz | 234 MHz | met |
 | Model gain against transistors, direct and predicted | within 1.5 dB | | | | pending, model not built |
 | SSB noise figure (stretch) | at most 14 dB | | | | pending, model not built |
 | IIP3 (stretch) | at least -12 dBm | | | | pending, make iip3 not built |
 | Triode loads against res_high_po loads (stretch) | reported | +5.0 dB | | | measured |
 
-The triode loads give 5.0 dB more gain than res_high_po loads of the same DC
-drop at tt (22.1 against 17.1 dB in test mode at 20 MHz, drops of 451 and
-451 mV, loadcompare bench of the same run). The mixer bench of the same run
-reads a commutation time Delta of 101 ps at tt, 90 ps at ss_cold and 71 ps at
-ff_hot, with no both-off time at either band. Over the LO cycle the CG
-devices keep at least 218 mV of V_ds - V_dsat and the conducting switches at
-least 153 mV at every corner.
+The triode loads give 5.0 dB more gain than res_high_po loads of the
+same DC drop at tt (loadcompare bench, stretch row triode_advantage, of the
+same run). The 3 sigma IF offset of -19.9 mV meets the 25 mV limit but lies
+0.9 mV past the plan's 19 mV budget for a 30-sample read. The project's own rows (gain at both ends of the LO range, the
+idle gate level and the IF path pole) are held at every corner like the
+locked ones.
 
 The gain over the three locked corners and six crossings is plotted below
-(schematic; the crossings come from `make crossings`, kept in
+(extracted core; the crossings come from `make crossings`, kept in
 runs/crossings). The plots are made by doc/plot_datasheet.py (`make plots`).
 
 ![Conversion gain over corners](doc/gain_corners.png)
 
 ![IF output at tt](doc/if_output_tt.png)
 
-## 4. Use
+## 4. Layout
 
-The first command runs the mixer bench at typical and prints its gain, and
-the second runs the unit tests and the whole sign-off. Both install the
-Python packages that the project imports (numpy, matplotlib, pytest) when
-they are missing.
+The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
+generators, and `make layout` writes build/layout/laimix_core.mag and .gds.
+It measures 109.6 by 44.2 um (4848 um2). The rows are arranged as in the
+following table.
+
+| Row | Arrangement |
+|---|---|
+| Sinks | XSKP and XSKN in one 48-finger diffusion, drains alternating, 24 fingers each about one centre |
+| Common-gate pair | twelve 8-finger units in ABBA order, one diffusion each |
+| Quad | two 32-finger rows sharing CSP and CSN, XM1 and XM4 (GP) on one diagonal, XM2 and XM3 (GN) on the other |
+| Loads | XLP and XLN in one 32-finger diffusion in an n-well, drains alternating |
+
+Every row ends in a one-finger dummy on its own diffusion with all terminals
+on VSS (VDD for the loads), so LVS drops it. GP and GN cross between the quad
+rows on metal3 as mirror images. signoff/laimix_core.toml judges DRC, LVS and
+the extraction, and runs the s11 bench on the extracted core. Its layout fault
+(tests/faults/quad_dummy_on_gp.patch) ties a quad dummy's gate to GP and is
+caught by LVS. The extraction carries 723 fF of wiring capacitance
+(`signoff run signoff/laimix_core.toml -v` on the same layout), of which the
+signal nets are given in the following table.
+
+| Net pair | Wiring capacitance |
+|---|---|
+| OUTP, OUTN | 81.1, 78.7 fF |
+| RFP, RFN | 114, 117 fF |
+| CSP, CSN | 104, 104 fF |
+| GP, GN | 15.6, 15.6 fF |
+
+![Drawn core](doc/laimix_core.png)
+
+The picture is made by doc/plot_layout.py (`make layout_plot`).
+
+## 5. Use
+
+The first command draws the core and runs the mixer bench at typical, and the
+second draws the core, runs the unit tests and both sign-off configurations.
+Both install the Python packages that the project imports (numpy,
+matplotlib, pytest) when they are missing.
 
 ```
 make typical
@@ -127,29 +171,41 @@ make test
 
 `signoff`, the project's sign-off command, is a tool that the project needs.
 It is installed on the machine image and is not part of this repository. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. While design
-work remains, `signoff run signoff/laimix.toml` ends SIGNOFF OPEN, with every
+last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core
+(`signoff run signoff/laimix_core.toml`) ends SIGNOFF PASS. While design work
+remains, `signoff run signoff/laimix.toml` ends SIGNOFF OPEN, with every
 failing item listed in signoff/pending (`make pending`).
 
-Other targets: `make corners` runs every bench at every locked corner,
-`make crossings` runs the crossing corners of crossings/laimix_crossings.toml
-outside CI, `make replay` rewrites benches/replay.sp from the cells (a
-generated file), and `make plots` redraws the datasheet plots.
+Other targets: `make layout` draws the core, `make corners` runs every bench
+at every locked corner, `make crossings` runs the crossing corners of
+crossings/laimix_crossings.toml outside CI, `make replay_record` reruns the
+IF offset samples with and without the replay deck (runs/replay_independence.md),
+`make replay` rewrites benches/replay.sp from the cells (a generated file),
+and `make plots` and `make layout_plot` redraw the datasheet pictures.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. Its
-wall time on a clean clone on this machine (8 cores, schematic netlists) was
-68 s.
+wall times on this machine (8 cores) are given in the following table.
 
-## 5. Open items
+| Run | Core netlist | Wall time |
+|---|---|---|
+| .ci/run, clean clone, empty HOME, commit 563cd4d | extracted | 16 min 28 s |
+| signoff run signoff/laimix.toml in that run | extracted | 16 min 17 s (spec 901 s, faults 76 s) |
+| signoff run signoff/laimix.toml, commit c8bcb6a (same circuits), layout key removed in a scratch copy | schematic | 5 min 58 s |
+
+The start-up bench is the longest. A corner takes about 15 minutes on the
+extracted core (14 min 49 s at ss_cold and 15 min 28 s at ff_hot, one
+`signoff sim` each on one core at commit 553fe07) and 4.0 to 4.5 minutes on
+the schematic.
+
+## 6. Open items
 
 What is not met or not built yet stands in signoff/pending, which CI prints.
-At this commit that is the model and its two agreement rows, the drawn and
-extracted core, make iip3, the layout fault and the second circuit fault.
-The rows gain_1430, gain_flatness and s11 are set on extracted transistors
-and are judged on the schematic until the core is drawn.
+At this commit that is the model and its two agreement rows, make iip3 and
+the second circuit fault.
 
-## 6. Documents
+## 7. Documents
 
 - doc/design_review.rst: the plan's review findings and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
-- runs/crossings: the crossing runs, one record a corner and bench.
+- runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
+- runs/replay_independence.md: IF offset samples with and without the replay deck.
