@@ -7,6 +7,7 @@
 .include cells/laimix.sp
 
 .param tramp=1u
+.csparam tramp={tramp}
 
 * supply and reference ramp from zero; TEST low, LO inputs terminated
 VDD   vdd   0 pwl(0 0 {tramp} {vdd})
@@ -30,13 +31,12 @@ save v(vdd) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.c
 tran 5n 6u 0 5n uic
 
 * quad gates from the end of the ramp, as a fraction of VDD
-* The control block cannot read .param values, so the ramp's end is repeated
-* here, and samples before it are lifted out of the minimum.
+* Samples before the ramp's end are lifted out of the minimum.
 let gp = v(xdut.gp) / v(vdd)
 let gn = v(xdut.gn) / v(vdd)
 let higher = (gp + gn + abs(gp - gn)) / 2
 let lower = (gp + gn - abs(gp - gn)) / 2
-let pass = 2 * (time lt 1e-6)
+let pass = 2 * (time lt tramp)
 let gate_lower_min = vecmin(lower + pass)
 let gate_higher_min = vecmin(higher + pass)
 echo "gate_lower_min_fraction = $&gate_lower_min"

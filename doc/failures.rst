@@ -115,18 +115,21 @@ now trips 60 to 85 mV above the self-bias point (a regular-threshold NMOS
 against lvt devices), so with no LO both gates rest high. The feedback
 resistor was cut from about 100 to 20 kohm, because during a supply ramp the
 drop across it outweighed that offset in 13 of 300 mismatch samples at
-ss_cold.
+ss_cold (idle bench, schematic, `signoff sim signoff/laimix.toml idle
+--corner ss_cold --samples 300`). With 20 kohm all 300 samples hold the lower
+gate above 0.99 VDD.
 
 12. LO buffer stopped mixing at ss_cold with a weak LO
 ------------------------------------------------------
 
 With regular-threshold devices the LO input inverter ran in weak inversion at
-ss_cold (about 2 uA) and lost 6 dB at 1.41 GHz, so an LO of 0.15 V peak per
-side could not keep the chain switching and both gates drifted low. The input
+ss_cold (about 2 uA) and lost 6 dB at 1.41 GHz (ac runs of the input stage on
+the schematic), so an LO of 0.15 V peak per side could not keep the chain
+switching and both gates drifted low. The input
 stage is now lvt at 100 to 630 uA over the corners and gains 15 to 17 dB
 there. The pre-driver PMOS was widened from 8 to 12 um to take back the
 overlap that the idle offset adds, which had pushed gain_flatness to 2.89 dB
-at ss_cold.
+at ss_cold (mixer bench, schematic).
 
 13. Start-up row read only the bias nets
 ----------------------------------------
