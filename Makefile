@@ -12,7 +12,7 @@ comma   := ,
 .PHONY: setup typical corners crossings replay_record plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
-PACKAGES := numpy matplotlib pytest
+PACKAGES := numpy scipy matplotlib pytest
 
 setup:
 	python3 -c "import $(subst $(space),$(comma) ,$(PACKAGES))" 2>/dev/null || \

@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from benches import spice
-from model.record import read_record
-from model.switching import (commutation, phase_difference_deg, switching_factor,
+from benches.record import read_record
+from benches.switching import (commutation, phase_difference_deg, switching_factor,
                              worse_gain, worse_offset)
 
 LO_FREQUENCY  = 1410e6     # LO of the 1430 MHz band

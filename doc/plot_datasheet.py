@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model.record import read_record
+from benches.record import read_record
 
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 SIGNOFF  = ROOT / "build" / "signoff" / "laimix" / "spec" / "mixer"

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.record import RecordError, read_record
+from benches.record import RecordError, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -107,7 +107,7 @@ def mixer_file(path, rf_frequency, gain, seed):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "model.mixer_post"], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "benches.mixer_post"], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)
 
 

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model.record import RecordError
-from model.spectrum import (DriftError, conversion_gain, decibels, tone,
+from benches.record import RecordError
+from benches.spectrum import (DriftError, conversion_gain, decibels, tone,
                             window_mean)
 
 RF_FREQUENCY = 1430e6

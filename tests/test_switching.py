@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model.record import RecordError
-from model.switching import (commutation, phase_difference_deg,
+from benches.record import RecordError
+from benches.switching import (commutation, phase_difference_deg,
                              switching_factor, worse_gain, worse_offset)
 
 LO_FREQUENCY = 1410e6

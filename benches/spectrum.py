@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.record import RecordError
+from benches.record import RecordError
 
 # ----------------------------------------------------------------------------
 # limits

@@ -6,8 +6,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.record import RecordError
-from model.spectrum import window_mean, window_samples
+from benches.record import RecordError
+from benches.spectrum import window_mean, window_samples
 
 OVERLAP_LEVEL = 0.9   # of the pair current
 OFF_LEVEL     = 0.1   # of the pair current

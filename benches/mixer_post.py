@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model.record import RecordError, read_record
-from model.spectrum import conversion_gain, decibels, window_samples
-from model.switching import commutation, switching_factor
+from benches.record import RecordError, read_record
+from benches.spectrum import conversion_gain, decibels, window_samples
+from benches.switching import commutation, switching_factor
 
 COLUMNS = ("time rfp rfn ifp ifn ia1 ia2 ib1 ib2 "
            "hcgp hcgn ha1 ha2 hb1 hb2").split()

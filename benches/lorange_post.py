@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from model.mixer_post import measure, report
-from model.record import RecordError
+from benches.mixer_post import measure, report
+from benches.record import RecordError
 
 RF_FREQUENCY = 1430e6
 RF_PERIODS   = 143
