@@ -19,3 +19,5 @@ BRFN   c_rfn    0 V=v(rfn)
 BVBL   c_vbl    0 V=v(xdut.vbl)
 BMIR   c_mirror 0 V=v(xdut.xper.xrep.mirror)
 BVDD   c_vdd    0 V=v(vdd)
+BIFP   c_ifp    0 V=v(ifp)
+BIFN   c_ifn    0 V=v(ifn)

@@ -12,12 +12,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # replay name, cell file, instance, drain-gate-source port names
 REPLAYS = [
-    ("replay_switch",      "cells/laimix_quad.sp",    "XM1"),
-    ("replay_common_gate", "cells/laimix_input.sp",   "XCGP"),
-    ("replay_sink",        "cells/laimix_input.sp",   "XSKP"),
-    ("replay_follower",    "cells/laimix_ifbuf.sp",   "XFP"),
-    ("replay_load",        "cells/laimix_load.sp",    "XLP"),
-    ("replay_ota_output",  "cells/laimix_replica.sp", "XMIRROR_OUT"),
+    ("replay_switch",        "cells/laimix_quad.sp",    "XM1"),
+    ("replay_common_gate",   "cells/laimix_input.sp",   "XCGP"),
+    ("replay_sink",          "cells/laimix_input.sp",   "XSKP"),
+    ("replay_follower",      "cells/laimix_ifbuf.sp",   "XFP"),
+    ("replay_follower_sink", "cells/laimix_ifbuf.sp",   "XSFP"),
+    ("replay_load",          "cells/laimix_load.sp",    "XLP"),
+    ("replay_ota_output",    "cells/laimix_replica.sp", "XMIRROR_OUT"),
 ]
 
 

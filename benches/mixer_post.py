@@ -11,7 +11,8 @@ import numpy as np
 
 from benches.record import RecordError, read_record
 from benches.spectrum import conversion_gain, decibels, window_samples
-from benches.switching import commutation, switching_factor
+from benches.switching import commutation
+from model.mixer import switching_factor
 
 COLUMNS = ("time rfp rfn ifp ifn ia1 ia2 ib1 ib2 "
            "hcgp hcgn ha1 ha2 hb1 hb2").split()

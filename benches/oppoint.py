@@ -16,10 +16,6 @@ DEVICES = [
     ("xrb1", "c_outp", "c_csn", (1,)),
 ]
 
-MODELS = {"xrs": "sky130_fd_pr__nfet_01v8", "xrc": "sky130_fd_pr__nfet_01v8",
-          "xra": "sky130_fd_pr__nfet_01v8_lvt", "xrb": "sky130_fd_pr__nfet_01v8_lvt",
-          "xro": "sky130_fd_pr__nfet_01v8", "xrl": "sky130_fd_pr__pfet_01v8_lvt"}
-
 # mixer deck: no replay devices, so its mismatch draws are its own
 DECK = """
 .param polarity=0
@@ -61,10 +57,6 @@ op
 """
 
 
-def quantity(device, name):
-    return f"@m.{device}.xm.m{MODELS[device[:3]]}[{name}]"
-
-
 def echo(name, expression):
     return f"  let value = {expression}\n  echo \"{name} = $&value\""
 
@@ -76,9 +68,9 @@ def circuit_nets(nets):
 
 
 def replay_quantities(state):
-    lines = [echo(f"vdsat_{device}_{state}", quantity(device, "vdsat"))
+    lines = [echo(f"vdsat_{device}_{state}", spice.replay_quantity(device, "vdsat"))
              for device in [row[0] for row in DEVICES] + ["xrota"]]
-    lines += [echo(f"vth_{device}_{state}", f"abs({quantity(device, 'vth')})")
+    lines += [echo(f"vth_{device}_{state}", f"abs({spice.replay_quantity(device, 'vth')})")
               for device in ("xrlp", "xrln")]
     return "\n".join(lines)
 

@@ -24,3 +24,9 @@ XROTA c_vbl  c_mirror 0     0     replay_ota_output
 * triode loads
 XRLP  c_outp c_vbl    c_vdd c_vdd replay_load
 XRLN  c_outn c_vbl    c_vdd c_vdd replay_load
+
+* IF followers and their sinks
+XRFP  c_vdd  c_outp   c_ifp 0     replay_follower
+XRFN  c_vdd  c_outn   c_ifn 0     replay_follower
+XRFSP c_ifp  c_vbn    0     0     replay_follower_sink
+XRFSN c_ifn  c_vbn    0     0     replay_follower_sink

@@ -10,6 +10,12 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# control lines of a deck that writes wrdata records
+RECORDING = """set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8"""
+
 VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -59,6 +65,41 @@ def replay_nets():
     if not nets:
         raise SimulationError("copies.sp: no replay nets")
     return nets
+
+
+def replay_subckt_models():
+    """Kit model of every replay subcircuit of benches/replay.sp."""
+    models, current = {}, None
+    for line in (ROOT / "benches" / "replay.sp").read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"]:
+            current = fields[1]
+        elif fields[:1] == ["XM"] and current:
+            models[current] = fields[5]
+    return models
+
+
+def replay_models():
+    """Kit model of every replay instance of benches/probes.sp, by instance name."""
+    models = replay_subckt_models()
+    instances = {}
+    for line in (ROOT / "benches" / "probes.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XR"):
+            if fields[-1] not in models:
+                raise SimulationError(f"probes.sp: {fields[0]} uses unknown {fields[-1]}")
+            instances[fields[0].lower()] = models[fields[-1]]
+    return instances
+
+
+def replay_quantity(device, name, subckt=None):
+    """ngspice vector of one quantity of a replay instance, such as gm or vdsat.
+
+    An instance of the deck's own, outside probes.sp, names its subckt."""
+    models = replay_models() if subckt is None else {device: replay_subckt_models().get(subckt)}
+    if not models.get(device):
+        raise SimulationError(f"no replay instance {device}")
+    return f"@m.{device}.xm.m{models[device]}[{name}]"
 
 
 def dc_sources(voltages):

@@ -19,11 +19,6 @@ class Commutation(NamedTuple):
     pair_current: float
 
 
-def switching_factor(delta, f_lo):
-    # np.sinc is normalised, sin(pi x)/(pi x), so it takes delta * f_lo
-    return 2 / np.pi * np.sinc(delta * f_lo)
-
-
 # ----------------------------------------------------------------------------
 # commutation
 # ----------------------------------------------------------------------------

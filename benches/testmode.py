@@ -9,8 +9,8 @@ import numpy as np
 
 from benches import spice
 from benches.record import read_record
-from benches.switching import (commutation, phase_difference_deg, switching_factor,
-                             worse_gain, worse_offset)
+from benches.switching import commutation, phase_difference_deg, worse_gain, worse_offset
+from model.mixer import switching_factor
 
 LO_FREQUENCY  = 1410e6     # LO of the 1430 MHz band
 LO_PERIODS    = 4          # commutation window, ending at the stop time
@@ -33,10 +33,7 @@ VLON  losn  0 sin(0 {{-alo*release}} {{flo}})
 XDUT vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol laimix
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+{recording}
 
 foreach polarity 0 1
   alterparam polarity=$polarity
@@ -87,10 +84,7 @@ REPLAY = """
 {sources}
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+{recording}
 save @m.xra1.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xra2.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xrb1.xm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrb2.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 5p {stop} 0 5p
@@ -108,9 +102,8 @@ wrdata testmode_lo.txt ia1 ia2 ib1 ib2
 def circuit_deck(nets):
     record = "\n".join(f"let {net} = v({node})" for net, node in nets.items())
     deck = spice.preamble("* laimix test mode: static quad, IF sweep, LO transient")
-    return deck + DECK.format(flo=LO_FREQUENCY, stop=LO_STOP, band=IF_BAND,
-                              record=record,
-                              names=" ".join(nets))
+    return deck + DECK.format(recording=spice.RECORDING, flo=LO_FREQUENCY, stop=LO_STOP,
+                              band=IF_BAND, record=record, names=" ".join(nets))
 
 
 def replay_commutation(nets):
@@ -118,8 +111,8 @@ def replay_commutation(nets):
     _, _, folder = spice.environment()
     record = read_record(folder / "testmode_nets.txt", ["time", *nets])
     deck = spice.replay_preamble("* laimix test mode: quad replay on the LO transient")
-    deck += REPLAY.format(sources=spice.pwl_sources(record["time"], {net: record[net] for net in nets}),
-                          stop=LO_STOP)
+    sources = spice.pwl_sources(record["time"], {net: record[net] for net in nets})
+    deck += REPLAY.format(recording=spice.RECORDING, sources=sources, stop=LO_STOP)
     spice.run("testmode_replay", deck)
     return read_record(folder / "testmode_lo.txt", ["time", "ia1", "ia2", "ib1", "ib2"])
 

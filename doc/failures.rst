@@ -145,3 +145,21 @@ averaged over 16 LO periods, with the LO absent, present, removed and
 returned. On that bench the first-cut replica settled in 1.13, 1.17 and
 1.18 us (tt, ss_cold, ff_hot, schematic), and the pull-down brought this to
 0.62, 0.67 and 0.87 us.
+
+14. Model direct gain missed with the output conductances added in parallel
+---------------------------------------------------------------------------
+
+The direct gain took g_ds,D as the sum of the load, CG and switch output
+conductances. The three sit in a stack, not in parallel, so the sum read
+4.1 mS against a 1.46 mS load at tt and the direct gain fell 7.9 dB below the
+transistors (model bench, extracted core). A second form degenerated each
+conductance by the node below it (the CG by the 50 ohm source, the switch by
+the CG), which left almost the load alone, and model_direct read +0.47, +1.81
+and +0.25 dB (tt, ss_cold, ff_hot), a miss at ss_cold. An AC run of the
+schematic at ss_cold showed why: the conducting switch, with the load on its
+drain, raises its source impedance to (1 + g_ds,sw / g_load) / gm_sw, and the
+cs node swung 3.3 times the pin voltage. The CG device's g_ds working into
+that node takes back g_ds,CG (g_load + g_ds,sw) / gm_sw of the signal. The
+model now solves the stack exactly (g_m + g_mb + g_ds of the CG over the load
+plus that term), which reproduced the schematic's AC gain of 36.04 within
+0.2 %, and model_direct reads +0.47, +1.14 and +0.25 dB on the extracted core.

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_switching.py   commutation, switching factor and corner merging
+# test_switching.py   commutation and corner merging
 # ----------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
 from benches.record import RecordError
-from benches.switching import (commutation, phase_difference_deg,
-                             switching_factor, worse_gain, worse_offset)
+from benches.switching import commutation, phase_difference_deg, worse_gain, worse_offset
 
 LO_FREQUENCY = 1410e6
 PERIOD = 1 / LO_FREQUENCY
@@ -35,19 +34,6 @@ def pair_currents(edge, gap, periods=20, seed=3):
     time = np.unique(time[(time >= 0) & (time <= stop)])
     return (time, np.interp(time, corners, values),
             np.interp(time, corners + PERIOD / 2, values), stop)
-
-
-# ----------------------------------------------------------------------------
-# switching factor
-# ----------------------------------------------------------------------------
-
-def test_switching_factor_at_zero():
-    assert switching_factor(0.0, LO_FREQUENCY) == pytest.approx(2 / np.pi, rel=1e-12)
-
-
-def test_switching_factor_by_hand():
-    # 100 ps at 1410 MHz: x = 0.442965 rad, sin(x)/x = 0.967616
-    assert switching_factor(100e-12, LO_FREQUENCY) == pytest.approx(0.616004, rel=1e-5)
 
 
 # ----------------------------------------------------------------------------
