@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings replay_record plots test signoff replay pending layout layout_plot
+.PHONY: setup typical corners crossings replay_record iip3 plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
 PACKAGES := numpy scipy matplotlib pytest
@@ -64,6 +64,15 @@ runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/* l
 	@$(call has_cells,build/replay)
 	python3 benches/replay_record.py build/replay $@ \
 	  "$(call netlists,build/replay)"
+
+# two-tone IIP3 at tt on the schematic, outside CI; the iip3 bench reads the record
+iip3: setup
+	@mkdir -p runs build
+	signoff sim crossings/laimix_iip3.toml twotone --corner tt --schematic --out build/iip3 \
+	  > build/iip3.log 2>&1 || { tail -5 build/iip3.log; exit 1; }
+	@$(call has_cells,build/iip3)
+	grep '^twotone tt: ' build/iip3.log | tr ',' '\n'
+	python3 -m benches.iip3 --write build/iip3 "$(call netlists,build/iip3)"
 
 # datasheet plots from the last sign-off run and the crossing records
 plots: setup
