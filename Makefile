@@ -72,7 +72,7 @@ iip3: setup
 	  > build/iip3.log 2>&1 || { tail -5 build/iip3.log; exit 1; }
 	@$(call has_cells,build/iip3)
 	grep '^twotone tt: ' build/iip3.log | tr ',' '\n'
-	python3 -m benches.iip3 --write build/iip3 "$(call netlists,build/iip3)"
+	python3 -m benches.iip3 --write build/iip3
 
 # datasheet plots from the last sign-off run and the crossing records
 plots: setup

@@ -47,6 +47,27 @@ def fingerprint(root):
     return hashes
 
 
+def netlist_sections(text):
+    """Each cell's part of a signoff cells file, keyed by its '* laimix' header."""
+    sections, header = {}, None
+    for line in text.splitlines():
+        if line.startswith("* laimix"):
+            header = line[2:].strip()
+            if header in sections:
+                raise RecordFault(f"netlist header repeated: {header}")
+            sections[header] = []
+        if header is not None:
+            sections[header].append(line)
+    if not sections:
+        raise RecordFault("no '* laimix' header in the netlist")
+    return {header: hashlib.sha256("\n".join(lines).encode()).hexdigest()
+            for header, lines in sections.items()}
+
+
+def cell_name(header):
+    return header.split(",")[0].strip()
+
+
 # ----------------------------------------------------------------------------
 # record text
 # ----------------------------------------------------------------------------
@@ -57,7 +78,7 @@ class Record:
     dirty:      bool
     corner:     str
     conditions: str
-    netlists:   list
+    netlists:   dict                        # header line: sha256 of the cell's section
     levels:     list                        # (input, fundamental, lower, upper, iip3)
     figures:    dict
     hashes:     dict = field(default_factory=dict)
@@ -79,7 +100,8 @@ def render(record):
         "(benches/iip3.py). It holds the two-tone IIP3 of the whole mixer on the",
         "schematic, with every block as transistors, at one corner. The iip3 bench",
         "reads the block in section 4 and refuses the record once any file listed",
-        "there differs from its fingerprint.",
+        "there differs from its fingerprint, or once a schematic cell that signoff",
+        "hands it differs from the netlist simulated here.",
         "",
         "## 1. Run",
         "",
@@ -134,7 +156,7 @@ def render(record):
               f"dirty = {'yes' if record.dirty else 'no'}",
               f"corner = {record.corner}",
               f"conditions = {record.conditions}"]
-    lines += [f"netlist = {netlist}" for netlist in record.netlists]
+    lines += [f"netlist = {digest} {header}" for header, digest in record.netlists.items()]
     lines += ["level = " + " ".join(f"{value:.4f}" for value in level) for level in record.levels]
     lines += [f"{name} = {record.figures[name]:.4f}" for name in FIGURES]
     lines += [f"sha256 = {digest} {path}" for path, digest in record.hashes.items()]
@@ -176,16 +198,23 @@ def parse(text, source=RECORD):
     levels = [tuple(numbers(source, "level", value, 5)) for value in fields["level"]]
     figures = {name: numbers(source, name, fields[name], 1)[0] for name in FIGURES}
 
-    hashes = {}
-    for value in fields["sha256"]:
-        match = re.fullmatch(r"([0-9a-f]{64}) (\S+)", value)
-        if not match or match.group(2) in hashes:
-            raise RecordFault(f"{source}: bad sha256 line: {value}")
-        hashes[match.group(2)] = match.group(1)
+    netlists = digests(source, "netlist", fields["netlist"], r"laimix\S*(?:, .+)?")
+    hashes = digests(source, "sha256", fields["sha256"], r"\S+")
 
     return Record(commit=fields["commit"], dirty=fields["dirty"] == "yes",
                   corner=fields["corner"], conditions=fields["conditions"],
-                  netlists=fields["netlist"], levels=levels, figures=figures, hashes=hashes)
+                  netlists=netlists, levels=levels, figures=figures, hashes=hashes)
+
+
+def digests(source, name, values, key):
+    """Lines of a sha256 and a key, as a dict from key to sha256."""
+    table = {}
+    for value in values:
+        match = re.fullmatch(rf"([0-9a-f]{{64}}) ({key})", value)
+        if not match or match.group(2) in table:
+            raise RecordFault(f"{source}: bad {name} line: {value}")
+        table[match.group(2)] = match.group(1)
+    return table
 
 
 def numbers(source, name, text, count):
@@ -201,6 +230,31 @@ def numbers(source, name, text, count):
 # ----------------------------------------------------------------------------
 # reading
 # ----------------------------------------------------------------------------
+
+def compare_netlist(record, netlist):
+    """Notes on cells handed in another view; a schematic cell that differs fails."""
+    try:
+        handed = netlist_sections(Path(netlist).read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordFault(f"{netlist}: cannot read ({error})") from None
+    handed_by_cell = {cell_name(header): (header, digest) for header, digest in handed.items()}
+
+    notes = []
+    for header, digest in record.netlists.items():
+        cell = cell_name(header)
+        if cell not in handed_by_cell:
+            raise RecordFault(f"{cell} is not in the netlist that signoff handed the bench")
+        handed_header, handed_digest = handed_by_cell[cell]
+
+        # The row is on the schematic, so an extracted view is not compared. Its
+        # schematic is covered by the fingerprint of the cell files.
+        if handed_header != header:
+            notes.append(f"{cell} is handed as '{handed_header}', the record simulated '{header}'")
+        elif handed_digest != digest:
+            raise RecordFault(f"{RECORD} is stale, the netlist of {cell} differs from the one simulated; "
+                              "run make iip3")
+    return notes
+
 
 def read(root=ROOT):
     root = Path(root)
@@ -225,10 +279,14 @@ def read(root=ROOT):
     return record
 
 
-def report(root=ROOT):
+def report(root=ROOT, netlist=None):
     try:
+        netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise RecordFault("SIGNOFF_NETLIST is not set")
         record = read(root)
-    except RecordFault as error:
+        notes = compare_netlist(record, netlist)
+    except (RecordFault, OSError) as error:
         sys.exit(f"iip3: {error}")
 
     state = "with uncommitted changes" if record.dirty else "clean"
@@ -237,6 +295,8 @@ def report(root=ROOT):
     asked = os.environ.get("SIGNOFF_CORNER")
     if asked and asked != record.corner:
         print(f"iip3: run for corner {asked}; the record holds corner {record.corner} only")
+    for note in notes:
+        print(f"iip3: {note}")
     for name in FIGURES:
         print(f"{name} = {record.figures[name]:.4f}")
 
@@ -272,13 +332,14 @@ def conditions(run):
     return match.group(1)
 
 
-def write(folder, netlists, root=ROOT):
+def write(folder, root=ROOT):
     root = Path(root)
     run = run_folder(folder)
-    netlists = [name.strip() for name in netlists.split(";") if name.strip()]
-    if not netlists:
-        raise RecordFault("no netlists named")
-    if any("extracted" in name for name in netlists):
+    try:
+        netlists = netlist_sections((run / "cells.spice").read_text())
+    except OSError as error:
+        raise RecordFault(f"{run}: no cells file ({error})") from None
+    if any(header != cell_name(header) for header in netlists):
         raise RecordFault(f"the row is on the schematic, but the run used {'; '.join(netlists)}")
 
     result = twotone.analyse(run)
@@ -298,10 +359,10 @@ def main():
     if len(sys.argv) == 1:
         report()
         return
-    if len(sys.argv) != 4 or sys.argv[1] != "--write":
-        sys.exit("usage: python3 -m benches.iip3 [--write RUN_FOLDER NETLISTS]")
+    if len(sys.argv) != 3 or sys.argv[1] != "--write":
+        sys.exit("usage: python3 -m benches.iip3 [--write RUN_FOLDER]")
     try:
-        write(sys.argv[2], sys.argv[3])
+        write(sys.argv[2])
     except (RecordFault, RecordError, ValueError) as error:
         sys.exit(f"iip3: {error}")
 

@@ -105,8 +105,15 @@ rows are listed in the following table.
 | Test-mode IF path pole, RF nodes to IF pins (project row) | at least 200 MHz | 294 MHz | 282 MHz | 234 MHz | met |
 | Model gain against transistors, direct and predicted | within 1.5 dB | | | | pending, model not built |
 | SSB noise figure (stretch) | at most 14 dB | | | | pending, model not built |
-| IIP3 (stretch) | at least -12 dBm | | | | pending, make iip3 not built |
+| IIP3 (stretch), two tones, schematic | at least -12 dBm | -13.6 dBm | | | not met, from make iip3 |
 | Triode loads against res_high_po loads (stretch) | reported | +5.0 dB | | | measured |
+
+The IIP3 row alone does not come from that run. It is read from
+runs/iip3.md, which `make iip3` writes from a two-tone run of the whole mixer
+on the schematic at tt (tones at 1440 and 1460 MHz, LO at 1410 MHz, three
+levels from -40 to -28 dBm a tone). The IM3 grows 3.03 dB/dB there, and the
+IIP3 of -13.6 dBm misses the stretch limit by 1.6 dB. No other corner was run
+for this row.
 
 The triode loads give 5.0 dB more gain than res_high_po loads of the
 same DC drop at tt (loadcompare bench, stretch row triode_advantage, of the
@@ -181,6 +188,9 @@ at every locked corner, `make crossings` runs the crossing corners of
 crossings/laimix_crossings.toml outside CI, `make replay_record` reruns the
 IF offset samples with and without the replay deck (runs/replay_independence.md),
 `make replay` rewrites benches/replay.sp from the cells (a generated file),
+`make iip3` runs the two-tone bench at tt on the schematic and rewrites
+runs/iip3.md (a generated file, which the iip3 bench reads and refuses once
+a cell, the deck or the measurement code has changed),
 and `make plots` and `make layout_plot` redraw the datasheet pictures.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. Its
@@ -200,8 +210,8 @@ the schematic.
 ## 6. Open items
 
 What is not met or not built yet stands in signoff/pending, which CI prints.
-At this commit that is the model and its two agreement rows, make iip3 and
-the second circuit fault.
+At this commit that is the model and its two agreement rows and the second
+circuit fault. The IIP3 stretch row is printed as unmet and gates nothing.
 
 ## 7. Documents
 
@@ -209,3 +219,4 @@ the second circuit fault.
 - doc/failures.rst: design failures met, with cause and fix.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
+- runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
