@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings replay_record plots test signoff replay pending layout layout_plot
+.PHONY: setup typical corners crossings replay_record datasheet_records plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
 PACKAGES := numpy scipy matplotlib pytest
@@ -64,6 +64,43 @@ runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/* l
 	@$(call has_cells,build/replay)
 	python3 benches/replay_record.py build/replay $@ \
 	  "$(call netlists,build/replay)"
+
+# datasheet records, outside CI; each run's log is kept only when it passed
+DATASHEET         := crossings/laimix_datasheet.toml
+DATASHEET_SOURCES := cells/*.sp layout/*.tcl benches/*.sp $(filter-out benches/datasheet_records.py,$(wildcard benches/*.py))
+DATASHEET_RECORDS := $(foreach c,$(CORNERS),runs/datasheet/gain_$(c).csv runs/datasheet/s11_$(c).csv) \
+                     runs/datasheet/offset_ss_cold.csv
+RECORD            := python3 -m benches.datasheet_records
+
+datasheet_records: layout $(DATASHEET_RECORDS)
+
+build/datasheet/gainsweep_%.log: $(DATASHEET) $(DATASHEET_SOURCES) | layout
+	@mkdir -p build/datasheet
+	signoff sim $(DATASHEET) gainsweep --corner $* --out build/datasheet/gainsweep_$* > $@.part 2>&1 \
+	  || { tail -5 $@.part; exit 1; }
+	mv $@.part $@
+
+build/datasheet/s11sweep_%.log: $(DATASHEET) $(DATASHEET_SOURCES) | layout
+	@mkdir -p build/datasheet
+	signoff sim $(DATASHEET) s11sweep --corner $* --out build/datasheet/s11sweep_$* > $@.part 2>&1 \
+	  || { tail -5 $@.part; exit 1; }
+	mv $@.part $@
+
+# the offset samples run in parallel on every core that the shell allows
+build/datasheet/offset.log: $(CONFIG) $(DATASHEET_SOURCES) | layout
+	@mkdir -p build/datasheet
+	signoff sim $(CONFIG) testmode --corner ss_cold --samples 30 --out build/datasheet/offset > $@.part 2>&1 \
+	  || { tail -5 $@.part; exit 1; }
+	mv $@.part $@
+
+runs/datasheet/gain_%.csv: build/datasheet/gainsweep_%.log benches/datasheet_records.py
+	$(RECORD) gain build/datasheet/gainsweep_$* $* $@
+
+runs/datasheet/s11_%.csv: build/datasheet/s11sweep_%.log benches/datasheet_records.py
+	$(RECORD) s11 build/datasheet/s11sweep_$* $* $@
+
+runs/datasheet/offset_ss_cold.csv: build/datasheet/offset.log benches/datasheet_records.py
+	$(RECORD) offset build/datasheet/offset ss_cold $@
 
 # datasheet plots from the last sign-off run and the crossing records
 plots: setup

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# plot_datasheet.py   datasheet plots from sign-off and crossing runs
+# plot_datasheet.py   datasheet plots from runs and records
 # ----------------------------------------------------------------------------
 
+import csv
 import pathlib
 import re
 import sys
@@ -16,8 +17,10 @@ from benches.record import read_record
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 SIGNOFF  = ROOT / "build" / "signoff" / "laimix" / "spec" / "mixer"
 CROSSING = ROOT / "runs" / "crossings"
+RECORDS  = ROOT / "runs" / "datasheet"
 CORNERS  = ["tt", "ss_cold", "ff_hot"]
 FIGURE   = re.compile(r"^\s*(gain_1430_db|gain_611_db)\s*=\s*([-+0-9.eE]+)")
+BANDS    = [(608, 614), (1395, 1400), (1427, 1432)]   # MHz
 
 
 def figures(text):
@@ -43,6 +46,12 @@ def gains():
     return rows
 
 
+def finish(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 # ---------------------------------------------------------------- gain chart
 
 def plot_gain(path):
@@ -58,8 +67,7 @@ def plot_gain(path):
     axes.set_title(f"Conversion gain to 20 MHz IF, {core_netlist()}", fontsize=10)
     axes.legend(fontsize=8, ncol=3, loc="upper right")
     axes.grid(axis="y", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, path)
 
 
 # ---------------------------------------------------------------- IF waveform
@@ -77,18 +85,131 @@ def plot_waveform(path):
     axes[1].set_xlabel("time (ns)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, path)
 
 
-def main():
-    plot_gain(ROOT / "doc" / "gain_corners.png")
-    plot_waveform(ROOT / "doc" / "if_output_tt.png")
+# ---------------------------------------------------------------- records
+
+def read_csv_record(name):
+    """Comment lines and rows of a datasheet record."""
+    path = RECORDS / name
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if line and not line.startswith("#")))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return comments, rows
+
+
+def column(rows, name, path):
+    try:
+        return np.array([float(row[name]) for row in rows])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{path}: column {name} missing or not numeric") from None
+
+
+def header_value(comments, key, path):
+    found = [line[len(key):].strip().rstrip(".") for line in comments if line.startswith(key)]
+    if len(found) != 1:
+        raise ValueError(f"{path}: no single '{key}' line")
+    return found[0]
+
+
+def corner_records(prefix, names):
+    """Columns of one record a corner, and the core netlist that they share."""
+    records, cores = {}, set()
+    for corner in CORNERS:
+        path = f"{prefix}_{corner}.csv"
+        comments, rows = read_csv_record(path)
+        if header_value(comments, "Corner", path) != corner:
+            raise ValueError(f"{path}: record of another corner")
+        cores.add(header_value(comments, "Core netlist:", path))
+        records[corner] = [column(rows, name, path) for name in names]
+    if len(cores) != 1:
+        raise ValueError(f"{prefix} records mix netlists: {', '.join(sorted(cores))}")
+    return records, cores.pop()
+
+
+# ---------------------------------------------------------------- sweeps
+
+def plot_corner_sweep(path, curves, limit, labels, title):
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    for low, high in BANDS:
+        axes.axvspan(low, high, color="tab:green", alpha=0.25, linewidth=0)
+    for corner, (frequency, value) in curves.items():
+        axes.plot(frequency, value, marker="o", markersize=2.5, linewidth=1, label=corner)
+    axes.axhline(limit, color="black", linewidth=0.8, linestyle="--", label="limit")
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8, ncol=4, loc="lower left")
+    axes.grid(alpha=0.3)
+    finish(figure, path)
+
+
+def plot_gain_frequency(path):
+    records, core = corner_records("gain", ["rf_mhz", "gain_db"])
+    plot_corner_sweep(path, records, 10, ("RF frequency (MHz)", "conversion gain (dB)"),
+                      f"Conversion gain to 20 MHz IF, {', '.join(CORNERS)}, {core}")
+
+
+def plot_s11_frequency(path):
+    records, core = corner_records("s11", ["frequency_mhz", "s11_lopol0_db", "s11_lopol1_db"])
+    worse = {corner: (frequency, np.maximum(lopol0, lopol1))
+             for corner, (frequency, lopol0, lopol1) in records.items()}
+    plot_corner_sweep(path, worse, -8, ("frequency (MHz)", "S11 (dB)"),
+                      f"Input match, worse LOPOL state, {', '.join(CORNERS)}, {core}")
+
+
+# ---------------------------------------------------------------- offset samples
+
+def plot_offset_samples(path):
+    name = "offset_ss_cold.csv"
+    comments, rows = read_csv_record(name)
+    corner = header_value(comments, "Corner", name)
+    core = header_value(comments, "Core netlist:", name)
+    sample = column(rows, "sample", name)
+    offset = column(rows, "offset_worst_mv", name)
+    mean, sigma = offset.mean(), offset.std(ddof=1)
+
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axes.axhspan(mean - 3 * sigma, mean + 3 * sigma, color="tab:blue", alpha=0.15,
+                 label=f"3 sigma, {mean - 3 * sigma:.1f} to {mean + 3 * sigma:.1f} mV")
+    axes.axhline(mean, color="tab:blue", linewidth=0.8)
+    axes.plot(sample, offset, "o", markersize=4, color="tab:blue", label="sample")
+    for limit in (-25, 25):
+        axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
+    axes.plot([], [], color="black", linewidth=0.8, linestyle="--", label="limit")
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("IF offset (mV)")
+    axes.set_ylim(-30, 40)
+    axes.set_title(f"IF offset, worse LOPOL state, {len(offset)} samples, {corner}, {core}",
+                   fontsize=10)
+    axes.legend(fontsize=8, ncol=3, loc="upper center")
+    axes.grid(alpha=0.3)
+    finish(figure, path)
+
+
+PLOTS = {
+    "gain_corners":   plot_gain,
+    "if_output_tt":   plot_waveform,
+    "gain_frequency": plot_gain_frequency,
+    "s11_frequency":  plot_s11_frequency,
+    "offset_samples": plot_offset_samples,
+}
+
+
+def main(names):
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise ValueError(f"no plot named {', '.join(unknown)}")
+    for name in names or PLOTS:
+        PLOTS[name](ROOT / "doc" / f"{name}.png")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (OSError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         sys.exit(1)

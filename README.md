@@ -180,6 +180,9 @@ Other targets: `make layout` draws the core, `make corners` runs every bench
 at every locked corner, `make crossings` runs the crossing corners of
 crossings/laimix_crossings.toml outside CI, `make replay_record` reruns the
 IF offset samples with and without the replay deck (runs/replay_independence.md),
+`make datasheet_records` runs the gain and S11 sweeps of
+crossings/laimix_datasheet.toml at the three locked corners and the 30 IF
+offset samples at ss_cold, and writes their CSV records to runs/datasheet,
 `make replay` rewrites benches/replay.sp from the cells (a generated file),
 and `make plots` and `make layout_plot` redraw the datasheet pictures.
 
@@ -209,3 +212,4 @@ the second circuit fault.
 - doc/failures.rst: design failures met, with cause and fix.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
+- runs/datasheet: gain and S11 against frequency per corner and the IF offset samples, each record headed by its commit, corner and netlists.
