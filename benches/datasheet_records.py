@@ -145,7 +145,7 @@ def gain_record(folder, corner, target):
     run = run_folder(folder, "gainsweep", corner)
     sweep = frequencies()
     names = [f"gain_{rf_mhz}_db" for rf_mhz in sweep]
-    gains = printed_figures(run / "run.log", names)
+    gains = printed_figures(run / "post.log", names)
     comments = header(corner, netlists(run),
                       f"signoff sim crossings/laimix_datasheet.toml gainsweep --corner {corner}",
                       ["Conversion gain to a 20 MHz IF, LO at RF minus IF, 0.3 V peak per side."])

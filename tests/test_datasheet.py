@@ -110,7 +110,7 @@ def gain_run(folder, corner="tt", drop=None, garble=None, text="nan"):
             continue
         value = text if name == garble else f"{10 + index * 0.5:.4f}"
         lines.append(f"{name} = {value}")
-    (run / "run.log").write_text("ngspice output\n" + "\n".join(lines) + "\n")
+    (run / "post.log").write_text("\n".join(lines) + "\n")
     return run
 
 
