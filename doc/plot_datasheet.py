@@ -132,17 +132,22 @@ def corner_records(prefix, names):
 
 # ---------------------------------------------------------------- sweeps
 
-def plot_corner_sweep(path, curves, limit, labels, title):
+def plot_corner_sweep(path, curves, limit, labels, title, marker=None):
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
-    for low, high in BANDS:
-        axes.axvspan(low, high, color="tab:green", alpha=0.25, linewidth=0)
+    for index, (low, high) in enumerate(BANDS):
+        axes.axvspan(low, high, color="0.6", alpha=0.5, linewidth=0,
+                     label="WMTS bands" if index == 0 else None)
     for corner, (frequency, value) in curves.items():
-        axes.plot(frequency, value, marker="o", markersize=2.5, linewidth=1, label=corner)
+        axes.plot(frequency, value, marker=marker, markersize=3, linewidth=1, label=corner)
     axes.axhline(limit, color="black", linewidth=0.8, linestyle="--", label="limit")
+
+    # keep the limit line clear of the frame edge
+    values = np.concatenate([value for _, value in curves.values()] + [[limit]])
+    axes.set_ylim(values.min() - 2, values.max() + 2)
     axes.set_xlabel(labels[0])
     axes.set_ylabel(labels[1])
     axes.set_title(title, fontsize=10)
-    axes.legend(fontsize=8, ncol=4, loc="lower left")
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axes.grid(alpha=0.3)
     finish(figure, path)
 
@@ -150,7 +155,7 @@ def plot_corner_sweep(path, curves, limit, labels, title):
 def plot_gain_frequency(path):
     records, core = corner_records("gain", ["rf_mhz", "gain_db"])
     plot_corner_sweep(path, records, 10, ("RF frequency (MHz)", "conversion gain (dB)"),
-                      f"Conversion gain to 20 MHz IF, {', '.join(CORNERS)}, {core}")
+                      f"Conversion gain to 20 MHz IF, {', '.join(CORNERS)}, {core}", marker="o")
 
 
 def plot_s11_frequency(path):
