@@ -148,7 +148,9 @@ def gain_record(folder, corner, target):
     gains = printed_figures(run / "post.log", names)
     comments = header(corner, netlists(run),
                       f"signoff sim crossings/laimix_datasheet.toml gainsweep --corner {corner}",
-                      ["Conversion gain to a 20 MHz IF, LO at RF minus IF, 0.3 V peak per side."])
+                      ["Conversion gain to a 20 MHz IF, LO at RF minus IF, 0.3 V peak per side.",
+                       "RF only at multiples of 10 MHz, so that RF and LO fit whole periods in the",
+                       "100 ns window. 610 MHz stands for the 611 MHz of the sign-off mixer bench."])
     write_record(target, comments, ["rf_mhz", "gain_db"],
                  [(rf_mhz, f"{gain:.3f}") for rf_mhz, gain in zip(sweep, gains)])
 
@@ -172,7 +174,8 @@ def s11_record(folder, corner, target):
 
     comments = header(corner, netlists(run),
                       f"signoff sim crossings/laimix_datasheet.toml s11sweep --corner {corner}",
-                      ["Differential S11 against 100 ohm, TEST = 1, quad static in each LOPOL state."])
+                      ["Differential S11 against 100 ohm from AC analysis, TEST = 1, quad static",
+                       "in each LOPOL state. 10 MHz grid from 400 to 1600 MHz, 1 MHz in the bands."])
     write_record(target, comments, ["frequency_mhz", "s11_lopol0_db", "s11_lopol1_db"],
                  [(f"{frequency:g}", f"{states[0][frequency]:.3f}", f"{states[1][frequency]:.3f}")
                   for frequency in sorted(states[0])])
