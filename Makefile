@@ -74,6 +74,9 @@ RECORD            := python3 -m benches.datasheet_records
 
 datasheet_records: layout $(DATASHEET_RECORDS)
 
+# keep each run's log, so that a record is rewritten without its run
+.PRECIOUS: build/datasheet/%.log
+
 build/datasheet/gainsweep_%.log: $(DATASHEET) $(DATASHEET_SOURCES) | layout
 	@mkdir -p build/datasheet
 	signoff sim $(DATASHEET) gainsweep --corner $* --out build/datasheet/gainsweep_$* > $@.part 2>&1 \
