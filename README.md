@@ -187,6 +187,9 @@ Other targets: `make layout` draws the core, `make corners` runs every bench
 at every locked corner, `make crossings` runs the crossing corners of
 crossings/laimix_crossings.toml outside CI, `make replay_record` reruns the
 IF offset samples with and without the replay deck (runs/replay_independence.md),
+`make datasheet_records` runs the gain and S11 sweeps of
+crossings/laimix_datasheet.toml at the three locked corners and the 30 IF
+offset samples at ss_cold, and writes their CSV records to runs/datasheet,
 `make replay` rewrites benches/replay.sp from the cells (a generated file),
 `make iip3` runs the two-tone bench at tt on the schematic and rewrites
 runs/iip3.md (a generated file, which the iip3 bench reads and refuses once
@@ -220,3 +223,4 @@ circuit fault. The IIP3 stretch row is printed as unmet and gates nothing.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
 - runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
+- runs/datasheet: gain and S11 against frequency per corner and the IF offset samples, each record headed by its commit, corner and netlists.
