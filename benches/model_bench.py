@@ -26,6 +26,9 @@ YIELD_SEED    = 1
 PREDICTED_MIN = 9.0       # dB
 OFFSET_LIMIT  = 25e-3     # V
 
+# the 30 transistor samples at ss_cold, written by make datasheet_records
+SAMPLES_RECORD = spice.ROOT / "runs" / "datasheet" / "offset_ss_cold.csv"
+
 # mismatch draws: device name, cell file and instance
 MATCHED = {
     "sink":          ("cells/laimix_input.sp", "XSKP"),
@@ -310,6 +313,21 @@ def matched_devices(header):
     return devices
 
 
+def transistor_samples(path):
+    """Worse-state offsets (V) and predicted gains (dB) of the 30 transistor samples."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+        header = lines[0].split(",")
+        rows = [dict(zip(header, line.split(","), strict=True)) for line in lines[1:]]
+        offsets = np.array([float(row["offset_worst_mv"]) for row in rows]) * 1e-3
+        gains = np.array([float(row["predicted_gain_db"]) for row in rows])
+    except (OSError, IndexError, KeyError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: unreadable sample record ({error})") from None
+    if len(rows) != 30:
+        raise spice.SimulationError(f"{path}: {len(rows)} samples, expected 30")
+    return offsets, gains
+
+
 def complex_value(values, name, deck):
     real, imaginary = spice.require(values, [f"{name}_re", f"{name}_im"], deck)
     return complex(real, imaginary)
@@ -421,6 +439,8 @@ def main():
     predicted_static = abs(tester) * mixer.switching_factor(delta, LO_FREQUENCY)
     gains = np.array([mixer.decibels(gain) for gain in
                       mismatch.testmode_gain_samples(draws, operating, predicted_static)])
+    sample_offsets, sample_gains = transistor_samples(SAMPLES_RECORD)
+    sample_low, sample_high = mismatch.three_sigma_bounds(sample_offsets)
 
     figures = {
         "direct_error_db":       mixer.decibels(direct) - transistor_db,
@@ -455,6 +475,10 @@ def main():
         "yield_predicted_db":    mixer.decibels(predicted_static),
         "yield_gain_min_db":     float(gains.min()),
         "yield_gain_ok":         float(np.mean(gains >= PREDICTED_MIN)),
+        "samples30_offset_low_mv":  sample_low * 1e3,
+        "samples30_offset_high_mv": sample_high * 1e3,
+        "samples30_gain_min_db":    float(sample_gains.min()),
+        "samples30_gain_ok":        float(np.mean(sample_gains >= PREDICTED_MIN)),
     }
     for frequency, gain in sweep.items():
         figures[f"if_{frequency / 1e6:.0f}mhz_db"] = gain

@@ -27,8 +27,8 @@ The review's findings are listed in the following table.
        about 0.82 alone exceeds the 1.5 dB agreement limit.
      - Both model gains carry the follower gain from its operating point,
        the switching factor and the input roll-off.
-     - model_direct at every corner, and a model unit test with a known
-       follower gain (*pending*, model not built).
+     - model_direct and model_predicted at every corner (model bench), and
+       tests/test_model.py, a known follower gain carried into both gains.
    * - R2
      - serious
      - Rail-to-rail quad gates crossing near mid-rail leave both switches of a
@@ -71,7 +71,8 @@ The review's findings are listed in the following table.
        planned second circuit fault would fail no row.
      - The second circuit fault draws the replica load at a quarter of a core
        load instead of an eighth, which fails headroom at ss_cold.
-     - [[fault]] with fails = "spec:headroom" (*pending*).
+     - [[fault]] tests/faults/replica_quarter_load.patch with fails =
+       "spec:headroom" in signoff/laimix.toml.
    * - R7
      - serious
      - lopol_flip read as arg(G_high / G_low) prints -179.99 on a correct
@@ -85,14 +86,14 @@ The review's findings are listed in the following table.
        one, and the sink term flips sign with LOPOL.
      - Worse-state statistic, loads of at least 300 um2 each, offset cut by
        area.
-     - if_offset, 30 samples at ss_cold (loads now 400 um2). The model's
-       1000-sample estimate is *pending*.
+     - if_offset, 30 samples at ss_cold (loads now 400 um2), and the model
+       bench's 1000-sample estimate printed beside the 30 transistor samples.
    * - R9
      - minor
      - An IF pole of 150 MHz loses 1.6 dB at 100 MHz, not 1 dB.
      - The IF pole must stay above 200 MHz at ss_cold.
-     - Project row if_pole (testmode bench) at every corner. The model's IF
-       sweep is *pending*.
+     - Project row if_pole (testmode bench) at every corner, and the model
+       bench's IF sweep with its loss at 100 MHz.
    * - R10
      - serious
      - With the kit's lvt PMOS threshold the load gate VBL can fall to the
@@ -130,7 +131,8 @@ The review's findings are listed in the following table.
        conductances.
      - The direct expression includes them, and the model is held to the
        configured netlist's gain.
-     - model_direct at every corner (*pending*).
+     - model_direct at every corner, and tests/test_model.py, the stack's
+       output conductance against an AC run at ss_cold.
 
 2. Second review
 ----------------

@@ -12,10 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches.record import read_record
-
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
-SIGNOFF  = ROOT / "build" / "signoff" / "laimix" / "spec" / "mixer"
 CROSSING = ROOT / "runs" / "crossings"
 RECORDS  = ROOT / "runs" / "datasheet"
 CORNERS  = ["tt", "ss_cold", "ff_hot"]
@@ -23,26 +20,35 @@ FIGURE   = re.compile(r"^\s*(gain_1430_db|gain_611_db)\s*=\s*([-+0-9.eE]+)")
 BANDS    = [(608, 614), (1395, 1400), (1427, 1432)]   # MHz
 
 
-def figures(text):
-    found = dict((match.group(1), float(match.group(2)))
-                 for match in map(FIGURE.match, text.splitlines()) if match)
-    if set(found) != {"gain_1430_db", "gain_611_db"}:
-        raise SystemExit("plot_datasheet: a mixer record lacks its gains")
-    return found
+def signoff_figures():
+    """Bench figures of the recorded sign-off run, by (bench, corner, figure)."""
+    path = ROOT / "runs" / "signoff" / "figures.csv"
+    comments, rows = read_csv_record(path)
+    netlists = header_value(comments, "Netlists of laimix:", path)
+    table = {}
+    for row in rows:
+        if row["run"] == "laimix":
+            table[(row["bench"], row["corner"], row["figure"])] = float(row["value"])
+    commit = header_value(comments, "Commit:", path).split()[0]
+    core = "extracted core" if "laimix_core, extracted by Magic" in netlists else "schematic"
+    return table, f"{core}, run at {commit}"
 
 
-def core_netlist():
-    """Whether the sign-off run simulated the drawn core or its schematic."""
-    text = (SIGNOFF / "tt" / "cells.spice").read_text()
-    return "extracted core" if "laimix_core, extracted by Magic" in text else "schematic"
+def figure_value(table, bench, corner, name):
+    key = (bench, corner, name)
+    if key not in table:
+        raise ValueError(f"sign-off record has no {name} of {bench} at {corner}")
+    return table[key]
 
 
-def gains():
+def crossing_gains():
     rows = []
-    for corner in CORNERS:
-        rows.append((corner, figures((SIGNOFF / corner / "post.log").read_text())))
     for path in sorted(CROSSING.glob("*.mixer.md")):
-        rows.append((path.name.split(".")[0], figures(path.read_text())))
+        found = dict((match.group(1), float(match.group(2)))
+                     for match in map(FIGURE.match, path.read_text().splitlines()) if match)
+        if set(found) != {"gain_1430_db", "gain_611_db"}:
+            raise ValueError(f"{path}: a mixer record lacks its gains")
+        rows.append((path.name.split(".")[0], found))
     return rows
 
 
@@ -55,7 +61,10 @@ def finish(figure, path):
 # ---------------------------------------------------------------- gain chart
 
 def plot_gain(path):
-    rows = gains()
+    table, source = signoff_figures()
+    rows = [(corner, {name: figure_value(table, "mixer", corner, name)
+                      for name in ("gain_1430_db", "gain_611_db")}) for corner in CORNERS]
+    rows += crossing_gains()
     names = [name for name, _ in rows]
     position = np.arange(len(rows))
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
@@ -64,27 +73,44 @@ def plot_gain(path):
     axes.axhline(10, color="black", linewidth=0.8, linestyle="--", label="limit")
     axes.set_xticks(position, names, rotation=30, ha="right", fontsize=8)
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title(f"Conversion gain to 20 MHz IF, {core_netlist()}", fontsize=10)
+    axes.set_title(f"Conversion gain to 20 MHz IF, {source}", fontsize=10)
     axes.legend(fontsize=8, ncol=3, loc="upper right")
     axes.grid(axis="y", alpha=0.3)
     finish(figure, path)
 
 
-# ---------------------------------------------------------------- IF waveform
+# ---------------------------------------------------------------- model
 
-def plot_waveform(path):
-    record = read_record(SIGNOFF / "tt" / "mixer_1430.txt", ["time", "rfp", "rfn", "ifp", "ifn"])
-    time = record["time"]
-    window = (time >= 25e-9) & (time <= 125e-9)
-    figure, axes = plt.subplots(2, 1, figsize=(7, 4), dpi=100, sharex=True)
-    axes[0].plot(time[window] * 1e9, (record["rfp"] - record["rfn"])[window] * 1e3, linewidth=0.4)
-    axes[0].set_ylabel("RFP - RFN (mV)")
-    axes[0].set_title(f"1430 MHz RF in, 20 MHz IF out, tt, {core_netlist()}", fontsize=10)
-    axes[1].plot(time[window] * 1e9, (record["ifp"] - record["ifn"])[window] * 1e3, linewidth=0.6)
-    axes[1].set_ylabel("IFP - IFN (mV)")
-    axes[1].set_xlabel("time (ns)")
-    for axis in axes:
-        axis.grid(alpha=0.3)
+def plot_model(path):
+    table, source = signoff_figures()
+    names = [("transistor_gain_db", "transistors"), ("direct_gain_db", "model, direct"),
+             ("predicted_gain_db", "model, from test mode")]
+    position = np.arange(len(CORNERS))
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    for index, (name, label) in enumerate(names):
+        values = [figure_value(table, "model", corner, name) for corner in CORNERS]
+        axes.bar(position + (index - 1) * 0.27, values, 0.27, label=label)
+    axes.set_xticks(position, CORNERS)
+    axes.set_ylabel("gain at 1430 MHz (dB)")
+    axes.set_title(f"Model against transistors, {source}", fontsize=10)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axes.grid(axis="y", alpha=0.3)
+    finish(figure, path)
+
+
+def plot_if_sweep(path):
+    table, source = signoff_figures()
+    frequencies = [20, 40, 60, 80, 100]
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    for corner in CORNERS:
+        gains = [figure_value(table, "model", corner, f"if_{frequency}mhz_db") for frequency in frequencies]
+        axes.plot(frequencies, gains, marker="o", label=corner)
+    axes.axhline(10, color="black", linewidth=0.8, linestyle="--", label="limit")
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("gain at 1430 MHz RF (dB)")
+    axes.set_title(f"Model gain over the IF band, {source}", fontsize=10)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axes.grid(alpha=0.3)
     finish(figure, path)
 
 
@@ -197,7 +223,8 @@ def plot_offset_samples(path):
 
 PLOTS = {
     "gain_corners":   plot_gain,
-    "if_output_tt":   plot_waveform,
+    "model_gain":     plot_model,
+    "if_sweep":       plot_if_sweep,
     "gain_frequency": plot_gain_frequency,
     "s11_frequency":  plot_s11_frequency,
     "offset_samples": plot_offset_samples,

@@ -1,0 +1,259 @@
+laimix datasheet
+================
+
+1. Description
+--------------
+
+laimix is the receive mixer of a wearable-telemetry radio on SKY130. It is a
+MOSFET-only double-balanced Gilbert cell that converts the WMTS bands (608 to
+614, 1395 to 1400 and 1427 to 1432 MHz) to an IF of 20 to 100 MHz. A
+common-gate NMOS pair presents 50 ohm per side to the differential RF input
+and turns the RF voltage into a current. An NMOS quad commutates that current
+at the LO rate into PMOS loads that are biased in triode, close to the
+saturation edge, by a replica loop that holds their drop at that of a
+res_high_po reference (about 0.45 V). The triode loads give about 5 dB more
+gain than resistors of the same DC drop. A limiting LO buffer turns the LO
+sine into make-before-break gate drive, and source followers drive the next
+IF stage. A static test mode holds the quad in either state so that a
+production tester can check the gain with a 20 MHz tone and no LO.
+
+Every block is built from the PDK's transistors, resistors and capacitors.
+The core (common-gate pair, sinks, quad and loads) is drawn and extracted,
+and the replica bias, LO buffer and IF buffer are simulated on the
+schematic with estimated wire loads.
+
+2. Ports
+--------
+
+The top cell ``laimix`` has the ports given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, ground
+   * - RFP, RFN
+     - in
+     - RF, 50 ohm per side, DC about 0.45 V, AC-coupled on the board
+   * - LOP, LON
+     - in
+     - LO sine at RF minus IF, 0.3 V peak per side from 50 ohm (0.15 to
+       0.6 V), AC-coupled on chip
+   * - IFP, IFN
+     - out
+     - IF to the next stage, 1 pF per side
+   * - ATP, ATN
+     - out
+     - analog test pins, driven only when TEST = 1, for a tester input of
+       2 pF and 1 Mohm per pin
+   * - IREF
+     - in
+     - 100 uA reference current into a diode-connected NMOS
+   * - TEST, LOPOL
+     - in
+     - static CMOS inputs (section 5)
+
+3. Operating conditions
+-----------------------
+
+The design is held to the conditions given in the following table. The
+three locked corners are simulated by every bench. Six crossing corners
+(fast transistors with high resistors and cold, slow transistors with low
+resistors and hot, and others) were run once outside CI by ``make
+crossings`` and are kept in runs/crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 10 14
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+
+The bench fixture drives the RF pins from 50 ohm per side through 100 pF
+board capacitors and the LO pins from 50 ohm per side, loads IFP and IFN
+with 1 pF and the tester pins with 2 pF and 1 Mohm, and supplies IREF.
+
+4. Results
+----------
+
+.. include:: results.rst
+
+5. Test mode
+------------
+
+TEST and LOPOL are static. With TEST high the override muxes of the LO
+buffer hold the quad gates at the rails, whatever the LO chain does, and
+transmission gates connect IFP and IFN to ATP and ATN. The states are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 8 22 10
+
+   * - TEST
+     - LOPOL
+     - GP
+     - GN
+     - Quad
+     - IF sign
+   * - 0
+     - x
+     - LO
+     - LO, inverted
+     - commutating
+     - mixing
+   * - 0
+     - x
+     - VDD
+     - VDD
+     - all on (no LO)
+     - none
+   * - 1
+     - 0
+     - VDD
+     - VSS
+     - XM1, XM4 on
+     - \+
+   * - 1
+     - 1
+     - VSS
+     - VDD
+     - XM2, XM3 on
+     - \-
+
+A tester checks the gain as follows. With TEST high and LOPOL low, it
+applies a 20 MHz tone of a few mV at RFP and RFN (differential, from 50 ohm)
+and reads ATP - ATN against RFP - RFN. It repeats this with LOPOL high and
+checks that the sign flips (phase 170 to 190 degrees). The worse of the two
+magnitudes, times the switching factor (2/pi) sinc(pi Delta f_LO), predicts
+the mixing gain at 1.43 GHz within the agreement row of section 4, and the
+row testmode_yield holds this prediction above 9 dB in at least 28 of 30
+mismatch samples at ss_cold. The DC difference ATP - ATN with no tone is the
+IF offset. The test-mode IF path keeps its pole above 200 MHz at every
+corner, so a tester can also sweep the tone up to 100 MHz.
+
+With TEST low and no LO the buffer rests with both quad gates high. The
+input then stays biased and matched, and both gates are never low together
+from the end of the supply ramp on (project row idle_gates).
+
+6. LO range and start-up
+------------------------
+
+The LO buffer mixes with make-before-break gate drive for an LO from 0.15 to
+0.6 V peak per side at every corner. The project rows gain_lo150 and
+gain_lo600 hold the conversion gain at 1.43 GHz above 10 dB at both ends,
+mixing from the idle state. The buffer's input inverters are self-biased
+through a 20 kohm res_high_po feedback resistor, and the loop
+lo_bias_stability holds their phase margin above 45 degrees.
+
+After a supply ramp the replica loop pulls VBL down until the replica load
+carries its sink current, then settles with the phase margin of row
+replica_stability. The start-up row reads the bias nets, the RF nodes, the
+common sources and the IF common mode, each averaged over 16 LO periods,
+with the LO absent, present, removed and returned, and takes the worst
+settling time to 1 %.
+
+7. Model
+--------
+
+The model (model/mixer.py and model/mismatch.py) follows "A Simplified
+Design Methodology for MOSFET-Only Wideband Mixer" (Ortigueira, Bastos,
+Oliveira, Oliveira, Goes), section II. The model bench (benches/model_bench.py)
+runs at every corner on the configured netlist. It reads the operating
+point of the mixer in test mode by net name, replays it on bare kit devices
+of the same sizes, and takes from them g_m + g_mb + g_ds of the CG device,
+the load g_ds, the switch's g_m, g_mb and g_ds, I_SS, the switch overdrive
+and the follower gain A_SF. Delta comes from the switch currents of a
+mixing transient at 1.43 GHz, and the input roll-off from an AC run with the
+IF nodes shorted (CG drain current per pin volt at 1.43 GHz over that at
+20 MHz).
+
+The direct gain is (2/pi)(g_m + g_mb + g_ds,CG)/g_ds,D times A_SF,
+sinc(pi Delta f_LO) and the roll-off. Here g_ds,D is the load in parallel
+with the output conductance of the CG and switch stack, g_ds,CG (g_load +
+g_ds,sw)/(g_m + g_mb + g_ds)_sw, because the conducting switch raises its
+source impedance with the load on its drain. The predicted gain is the
+test-mode gain at the tester pins times the switching factor and the
+roll-off. Both are held against the transistor gain at 1.43 GHz of the same
+netlist (rows model_direct and model_predicted). Most of their remaining
+error comes from the source followers, which lose about 0.45 dB more while
+mixing than their small-signal gain, because the core's IF nodes carry LO
+harmonics.
+
+The SSB noise figure is taken from .noise runs with the quad static, at 20
+MHz and at 1.43 GHz, grouped by block (source resistors, CG devices and
+sinks, switches, loads, IF buffer and bias). The RF-band noise of the source
+and of the input stage is folded by the power of the commutating waveform,
+1 - (4/3) Delta f_LO, the switch noise is 4 k T gamma (4/pi)(I_SS/V_LO) per
+pair through the load, with gamma read from a replayed switch, and the
+reference is the source noise of the signal band alone, so that an ideal
+commutating mixer reads 3.9 dB. The bench checks that a kit poly resistor
+gives its 4kTR. ngspice has no periodic noise analysis, so this figure is
+an estimate.
+
+The yield estimate draws the thresholds of the sinks, loads, followers and
+follower sinks 1000 times with the kit's matching constants (sigma A_VT /
+sqrt(W L)) and carries them into the IF offset and the worse-state test-mode
+gain through first-order sensitivities. It is printed beside the 30
+transistor samples of runs/datasheet/offset_ss_cold.csv.
+
+8. Faults
+---------
+
+The planted faults are patches that signoff applies to a copy of the
+project. Each must turn a passing row into a failing one. They are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 14
+
+   * - Patch
+     - Slip
+     - Fails
+   * - tests/faults/swapped_mux_select.patch
+     - the GN override mux takes TESTB where TEST belongs
+     - testmode_yield
+   * - tests/faults/replica_quarter_load.patch
+     - the replica load is drawn at a quarter of a core load, not an eighth
+     - headroom
+   * - tests/faults/quad_dummy_on_gp.patch
+     - a quad dummy's gate is tied to GP in the layout
+     - lvs (laimix_core)
+
+.. include:: fault_model.rst
+
+9. Layout
+---------
+
+The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
+generators and measures 109.6 by 44.2 um. The sinks share one diffusion with
+alternating drains, the CG pair is twelve 8-finger units in ABBA order, the
+quad is two rows with each gate phase on a diagonal, and the loads share one
+diffusion in an n-well. Every row ends in a dummy. signoff/laimix_core.toml
+judges DRC, LVS and the extraction.
+
+.. image:: laimix_core.png

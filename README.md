@@ -128,8 +128,6 @@ runs/crossings). The plots are made by doc/plot_datasheet.py (`make plots`).
 
 ![Conversion gain over corners](doc/gain_corners.png)
 
-![IF output at tt](doc/if_output_tt.png)
-
 ## 4. Layout
 
 The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
