@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# fault_record.py   model figures with the replica fault planted
+# ----------------------------------------------------------------------------
+"""Write doc/fault_model.rst (make fault_record): the oppoint and model
+benches on a copy of the project with tests/faults/replica_quarter_load.patch
+applied, beside the same benches on the project as it is."""
+
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+PATCH   = "tests/faults/replica_quarter_load.patch"
+COPY    = ROOT / "build" / "fault_record"
+RUNS    = [("oppoint", "ss_cold", "headroom_mv"),
+           ("model", "tt", "g_load_ms"), ("model", "tt", "transistor_gain_db"),
+           ("model", "tt", "direct_error_db"), ("model", "tt", "predicted_error_db"),
+           ("model", "ss_cold", "g_load_ms"), ("model", "ss_cold", "transistor_gain_db"),
+           ("model", "ss_cold", "direct_error_db"), ("model", "ss_cold", "predicted_error_db")]
+FIGURE  = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def run(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"fault_record: {' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def bench_figures(root, bench, corner):
+    out = root / "build" / "fault_runs" / f"{bench}_{corner}"
+    shutil.rmtree(out, ignore_errors=True)
+    run(["signoff", "sim", "signoff/laimix.toml", bench, "--corner", corner, "--samples", "0",
+         "--out", str(out)], root)
+    log = out / "spec" / bench / corner / "command.log"
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def commit():
+    head = run(["git", "rev-parse", "--short", "HEAD"], ROOT).strip()
+    dirty = run(["git", "status", "--porcelain", "--untracked-files=no"], ROOT).strip()
+    return f"{head}{' with uncommitted changes' if dirty else ''}"
+
+
+def main():
+    shutil.rmtree(COPY, ignore_errors=True)
+    shutil.copytree(ROOT, COPY, ignore=shutil.ignore_patterns(".git", "build"))
+    shutil.copytree(ROOT / "build" / "layout", COPY / "build" / "layout")
+    run(["patch", "-p1", "-i", PATCH], COPY)
+
+    table = []
+    cache = {}
+    for bench, corner, name in RUNS:
+        for label, root in (("design", ROOT), ("fault", COPY)):
+            if (label, bench, corner) not in cache:
+                cache[(label, bench, corner)] = bench_figures(root, bench, corner)
+        values = [cache[(label, bench, corner)].get(name) for label in ("design", "fault")]
+        if None in values:
+            raise SystemExit(f"fault_record: {bench} printed no {name} at {corner}")
+        table.append((bench, corner, name, *values))
+
+    lines = ["The replica fault's effect on the model is given in the following table, from",
+             f"``make fault_record`` at commit {commit()} (extracted core, other blocks on the",
+             "schematic, no mismatch). The design column runs the project as it is, the",
+             f"fault column a copy with {PATCH} applied. This text is written by",
+             "doc/fault_record.py.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 12 12 24 14 14", "",
+             "   * - Bench", "     - Corner", "     - Figure", "     - Design", "     - Fault"]
+    for bench, corner, name, design, fault in table:
+        lines += [f"   * - {bench}", f"     - {corner}", f"     - {name}",
+                  f"     - {design:.4g}", f"     - {fault:.4g}"]
+    (ROOT / "doc" / "fault_model.rst").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
+    sys.exit(0)

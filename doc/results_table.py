@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# results_table.py   results table of the datasheet and README
+# ----------------------------------------------------------------------------
+"""Write doc/results.rst and the results table of README.md from
+runs/signoff/rows.csv and the limits of signoff/laimix.toml (make
+results_table). With --check, fail if either file differs from what the
+records give."""
+
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+ROWS    = ROOT / "runs" / "signoff" / "rows.csv"
+IIP3    = ROOT / "runs" / "iip3.md"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+START   = "<!-- results table: written by doc/results_table.py from runs/signoff/rows.csv -->"
+END     = "<!-- end of results table -->"
+
+# rows that the model gives, and rows that a record outside the run gives
+MODEL_ROWS  = {"model_direct", "model_predicted", "noise_figure"}
+RECORD_ROWS = {"iip3": "schematic, make iip3 (runs/iip3.md)"}
+
+
+def specification():
+    """Every row of the configuration, in order, with its limits and words."""
+    rows = []
+    for path in (ROOT / "signoff" / "laimix.limits.toml", ROOT / "signoff" / "laimix.toml"):
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    return rows
+
+
+def records():
+    lines = ROWS.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    commit = next((line.split(":", 1)[1].strip() for line in comments if line.startswith("Commit:")), None)
+    if not commit:
+        raise ValueError(f"{ROWS}: no commit line")
+    values = {}
+    for row in csv.DictReader(line for line in lines if line and not line.startswith("#")):
+        if row["run"] != "laimix":
+            continue
+        corner = row["where"].split(",")[0].strip()
+        values.setdefault((row["row"], corner), []).append(float(row["value"]))
+    if not values:
+        raise ValueError(f"{ROWS}: no rows of laimix")
+    return commit, values
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}{unit}"
+    return "reported"
+
+
+def value_text(values):
+    if len(values) == 2:
+        return f"{min(values):.3g} to {max(values):.3g}"
+    return f"{values[0]:.3g}"
+
+
+def met(spec, values):
+    return all(spec.get("min", -1e300) <= value <= spec.get("max", 1e300) for value in values)
+
+
+def table_rows():
+    commit, values = records()
+    rows = []
+    for spec in specification():
+        name = spec["name"]
+        corners = spec.get("corners", CORNERS)
+        cells, status = [], []
+        for corner in CORNERS:
+            found = values.get((name, corner))
+            if corner not in corners:
+                cells.append("")
+            elif found is None:
+                raise ValueError(f"{ROWS}: no figure of row {name} at {corner}")
+            else:
+                cells.append(value_text(found))
+                status.append(met(spec, found))
+        if name in MODEL_ROWS:
+            source = f"model, run at {commit}"
+        elif name in RECORD_ROWS:
+            source = RECORD_ROWS[name]
+        else:
+            source = f"extracted core, run at {commit}"
+        verdict = "met" if all(status) else "not met"
+        if spec.get("stretch"):
+            verdict += " (stretch)"
+        unit = spec.get("unit", "")
+        rows.append([spec.get("about", name), limit_text(spec), *[f"{cell} {unit}".strip() for cell in cells],
+                     verdict, source])
+    return commit, rows
+
+
+HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Status", "Source"]
+
+
+def restructured(commit, rows):
+    lines = [f"Every row of the specification and every project row is given in the following",
+             f"table, from the sign-off run at commit {commit} (runs/signoff/rows.csv). A",
+             "mismatch row gives the mean less and plus 3 sigma, or the share of passing",
+             "samples, of 30 samples at ss_cold. This table is written by",
+             "doc/results_table.py.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 34 14 10 10 10 10 18", ""]
+    for row in [HEADER, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def markdown(rows):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def readme_with(table):
+    text = (ROOT / "README.md").read_text()
+    pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        raise ValueError("README.md: no results table markers")
+    return pattern.sub(lambda _: f"{START}\n{table}\n{END}", text)
+
+
+def main(arguments):
+    commit, rows = table_rows()
+    outputs = {ROOT / "doc" / "results.rst": restructured(commit, rows),
+               ROOT / "README.md": readme_with(markdown(rows))}
+    if "--check" in arguments:
+        stale = [path.name for path, text in outputs.items() if path.read_text() != text]
+        if stale:
+            raise ValueError(f"out of date with runs/signoff/rows.csv: {', '.join(stale)}")
+        return
+    for path, text in outputs.items():
+        path.write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError, KeyError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)
