@@ -12,7 +12,8 @@ a production tester check the gain with no LO.
 
 Every block is transistors. The core (common-gate pair, sinks, quad and
 loads) is drawn in Magic, and every row is simulated with its extraction and
-the other blocks on the schematic. The model is not built yet (section 6).
+the other blocks on the schematic. The Python model (model/) follows the
+reference paper's gain and noise expressions and is held to the transistors.
 
 ## 1. Block diagram
 
@@ -77,56 +78,27 @@ gates are never low together.
 
 ## 3. Results
 
-Every figure below comes from the run `signoff run signoff/laimix.toml` of
-.ci/run on a clean clone at commit 563cd4d, with the extracted core
-(Magic, wiring capacitance) and the other blocks on the schematic with
-estimated wire loads (build/signoff/laimix/spec/table.md). None comes from
-the model yet. The two mismatch rows also read the extracted core. signoff
-labels every row "met on the schematic" because the other blocks are not
-drawn, and each run's netlist names laimix_core as extracted by Magic. The
-rows are listed in the following table.
+The datasheet, doc/datasheet.rst, gives every row with its limit, its
+figures at every corner and where each comes from, with the test mode, the
+LO range, start-up, the model and the plots. Its results table is repeated
+below. Both are written by doc/results_table.py (`make results_table`)
+from runs/signoff/rows.csv, which `make signoff_record` copies from the
+sign-off run named in the table. Transistor rows run on the extracted core
+with the other blocks on the schematic. signoff labels every row "met on
+the schematic" because the other blocks are not drawn, and each run's
+netlist names laimix_core as extracted by Magic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Conversion gain, 1.43 GHz RF, 20 MHz IF | at least 10 dB | 17.4 dB | 24.5 dB | 13.1 dB | met, extracted core |
-| Gain at 611 MHz less gain at 1.43 GHz | within 3 dB | 0.65 dB | 1.25 dB | 0.56 dB | met, extracted core |
-| S11, worst of three bands, both LOPOL states | at most -8 dB | -17.5 dB | -15.0 dB | -18.2 dB | met, extracted core |
-| Supply power while mixing | at most 28 mW | 12.2 mW | | | met |
-| Test-mode phase, LOPOL high against low | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met |
-| Test-mode yield, 30 mismatch samples | at least 0.93 | | 1.0 | | met |
-| IF offset, worse LOPOL state, 3 sigma of 30 samples | within 25 mV | | -19.9 to 16.9 mV | | met |
-| Least V_ds - V_dsat, sinks, CG devices, switches | at least 50 mV | | 221 mV | | met |
-| Replica loop phase margin | at least 45 deg | 75.5 deg | 62.1 deg | 83.2 deg | met |
-| LO self-bias phase margin | at least 45 deg | 92.7 deg | 90.2 deg | 95.3 deg | met |
-| Start-up, worst net and segment, to 1 % | at most 10 us | 0.73 us | 0.76 us | 0.67 us | met |
-| Gain with the LO at 0.15 V peak per side (project row) | at least 10 dB | 17.4 dB | 24.5 dB | 13.0 dB | met |
-| Gain with the LO at 0.6 V peak per side (project row) | at least 10 dB | 17.4 dB | 24.4 dB | 13.2 dB | met |
-| Lower quad gate over VDD, no LO, after a supply ramp (project row) | at least 0.9 | 1.00 | 1.00 | 1.00 | met |
-| Test-mode IF path pole, RF nodes to IF pins (project row) | at least 200 MHz | 294 MHz | 282 MHz | 234 MHz | met |
-| Model gain against transistors, direct and predicted | within 1.5 dB | | | | pending, model not built |
-| SSB noise figure (stretch) | at most 14 dB | | | | pending, model not built |
-| IIP3 (stretch), two tones, schematic | at least -12 dBm | -13.6 dBm | | | not met, from make iip3 |
-| Triode loads against res_high_po loads (stretch) | reported | +5.0 dB | | | measured |
+<!-- results table: written by doc/results_table.py from runs/signoff/rows.csv -->
+<!-- end of results table -->
 
-The IIP3 row alone does not come from that run. It is read from
-runs/iip3.md, which `make iip3` writes from a two-tone run of the whole mixer
-on the schematic at tt (tones at 1440 and 1460 MHz, LO at 1410 MHz, three
-levels from -40 to -28 dBm a tone). The IM3 grows 3.03 dB/dB there, and the
-IIP3 of -13.6 dBm misses the stretch limit by 1.6 dB. No other corner was run
-for this row.
-
-The triode loads give 5.0 dB more gain than res_high_po loads of the
-same DC drop at tt (loadcompare bench, stretch row triode_advantage, of the
-same run). The 3 sigma IF offset of -19.9 mV meets the 25 mV limit but lies
-0.9 mV past the plan's 19 mV budget for a 30-sample read. The project's own rows (gain at both ends of the LO range, the
-idle gate level and the IF path pole) are held at every corner like the
-locked ones.
-
-The gain over the three locked corners and six crossings is plotted below
-(extracted core; the crossings come from `make crossings`, kept in
-runs/crossings). The plots are made by doc/plot_datasheet.py (`make plots`).
+The plots below are made by doc/plot_datasheet.py (`make plots`) from the
+committed records in runs/.
 
 ![Conversion gain over corners](doc/gain_corners.png)
+
+![Gain against RF frequency](doc/gain_frequency.png)
+
+![Model against transistors](doc/model_gain.png)
 
 ## 4. Layout
 
