@@ -9,11 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-<<<<<<< HEAD
-.PHONY: setup typical corners crossings replay_record iip3 plots test signoff replay pending layout layout_plot
-=======
-.PHONY: setup typical corners crossings replay_record datasheet_records plots test signoff replay pending layout layout_plot
->>>>>>> sheet
+.PHONY: setup typical corners crossings replay_record iip3 datasheet_records plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
 PACKAGES := numpy scipy matplotlib pytest
@@ -69,7 +65,6 @@ runs/replay_independence.md: crossings/laimix_replay.toml cells/*.sp benches/* l
 	python3 benches/replay_record.py build/replay $@ \
 	  "$(call netlists,build/replay)"
 
-<<<<<<< HEAD
 # two-tone IIP3 at tt on the schematic, outside CI; the iip3 bench reads the record
 iip3: setup
 	@mkdir -p runs build
@@ -78,7 +73,7 @@ iip3: setup
 	@$(call has_cells,build/iip3)
 	grep '^twotone tt: ' build/iip3.log | tr ',' '\n'
 	python3 -m benches.iip3 --write build/iip3
-=======
+
 # datasheet records, outside CI; each run's log is kept only when it passed
 DATASHEET         := crossings/laimix_datasheet.toml
 DATASHEET_SOURCES := cells/*.sp layout/*.tcl benches/*.sp $(filter-out benches/datasheet_records.py,$(wildcard benches/*.py))
@@ -118,7 +113,6 @@ runs/datasheet/s11_%.csv: build/datasheet/s11sweep_%.log benches/datasheet_recor
 
 runs/datasheet/offset_ss_cold.csv: build/datasheet/offset.log benches/datasheet_records.py
 	$(RECORD) offset build/datasheet/offset ss_cold $@
->>>>>>> sheet
 
 # datasheet plots from the last sign-off run and the crossing records
 plots: setup
