@@ -37,8 +37,11 @@ XCG_SOURCE  VBCG  pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2   nf=20 ad
 
 * ---- Reference drop --------------------------------------------------------
 
-* 4.5 kohm from VDD at 100 uA (2 unit fingers), 0.45 V at tt
-XREF_RES VDD reference VSS sky130_fd_pr__res_high_po_1p41 l=18.33
+* 4.2 kohm from VDD at 100 uA (2 unit fingers), 0.42 V at tt. The core
+* loads set the mixer's IM3, and it rises steeply as their drop nears the
+* triode edge, so the drop sits 30 mV under the first cut's 0.45 V for about
+* 1 dB of gain.
+XREF_RES VDD reference VSS sky130_fd_pr__res_high_po_1p41 l=17.15
 XREF_CASC reference      VBCG reference_sink VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9   as=4.35 pd=21.16 ps=31.74
 XREF_SINK reference_sink VBN  VSS            VSS sky130_fd_pr__nfet_01v8 w=15 l=1.8  nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 

@@ -163,3 +163,21 @@ that node takes back g_ds,CG (g_load + g_ds,sw) / gm_sw of the signal. The
 model now solves the stack exactly (g_m + g_mb + g_ds of the CG over the load
 plus that term), which reproduced the schematic's AC gain of 36.04 within
 0.2 %, and model_direct reads +0.47, +1.14 and +0.25 dB on the extracted core.
+
+15. Two-tone IIP3 set by the triode loads
+-----------------------------------------
+
+The first cut gave a two-tone IIP3 of -13.57 dBm at tt on the schematic
+(`make iip3`), short of the stretch limit of -12 dBm. A copy of the two-tone
+testbench that also saved the internal nodes and drain currents showed the
+common-gate pair's current at -3.3 dBm and the loads' current at -8.1 dBm,
+but the voltage at the core's IF nodes at -14.6 dBm. The source followers
+improved it by 1.0 dB. The loads sat at a 0.449 V drop, where their curvature
+against current is steep, and a DC sweep of one load put 43 dB of IM3
+under the fundamental at that bias and 48 dB at a 0.423 V drop. The core is
+drawn, so the replica's reference resistor was shortened instead. A 0.43 V
+drop gave -12.46 dBm and a 0.42 V drop -11.84 dBm (twotone bench at tt,
+schematic). The second was kept. It costs 0.7 to 1.6 dB of gain over the
+corners and leaves every other row met (mixer, s11, testmode, oppoint,
+lorange, model, loops and startup benches on the extracted core). The
+attempts and their rows are in runs/iip3_attempts.md.

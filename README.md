@@ -105,15 +105,19 @@ rows are listed in the following table.
 | Test-mode IF path pole, RF nodes to IF pins (project row) | at least 200 MHz | 294 MHz | 282 MHz | 234 MHz | met |
 | Model gain against transistors, direct and predicted | within 1.5 dB | | | | pending, model not built |
 | SSB noise figure (stretch) | at most 14 dB | | | | pending, model not built |
-| IIP3 (stretch), two tones, schematic | at least -12 dBm | -13.6 dBm | | | not met, from make iip3 |
+| IIP3 (stretch), two tones, schematic | at least -12 dBm | -11.8 dBm | | | met, from make iip3 |
 | Triode loads against res_high_po loads (stretch) | reported | +5.0 dB | | | measured |
 
 The IIP3 row alone does not come from that run. It is read from
 runs/iip3.md, which `make iip3` writes from a two-tone run of the whole mixer
 on the schematic at tt (tones at 1440 and 1460 MHz, LO at 1410 MHz, three
-levels from -40 to -28 dBm a tone). The IM3 grows 3.03 dB/dB there, and the
-IIP3 of -13.6 dBm misses the stretch limit by 1.6 dB. No other corner was run
-for this row.
+levels from -40 to -28 dBm a tone). The first cut gave -13.6 dBm there. The
+loads' curvature near the triode edge set that figure, so the replica's
+reference drop was lowered from 0.45 to 0.42 V, and the IIP3 is now
+-11.8 dBm. No other corner was run for this row. The change came after the
+sign-off run of this table and moves the gain by 0.7 to 1.6 dB. The rows that
+it can move were rerun on the extracted core, and they are listed with the
+analysis and the three attempts in runs/iip3_attempts.md.
 
 The triode loads give 5.0 dB more gain than res_high_po loads of the
 same DC drop at tt (loadcompare bench, stretch row triode_advantage, of the
@@ -214,7 +218,8 @@ the schematic.
 
 What is not met or not built yet stands in signoff/pending, which CI prints.
 At this commit that is the model and its two agreement rows and the second
-circuit fault. The IIP3 stretch row is printed as unmet and gates nothing.
+circuit fault. The IIP3 stretch row is met at tt on the schematic (runs/iip3.md)
+and gates nothing, like every stretch row.
 
 ## 7. Documents
 
@@ -223,4 +228,5 @@ circuit fault. The IIP3 stretch row is printed as unmet and gates nothing.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
 - runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
+- runs/iip3_attempts.md: where the IM3 comes from, and the three recorded attempts on the IIP3 row.
 - runs/datasheet: gain and S11 against frequency per corner and the IF offset samples, each record headed by its commit, corner and netlists.
