@@ -13,7 +13,7 @@ The run is given in the following table.
 
 | Item | Value |
 |---|---|
-| Commit | a8a358301953d262f96be2330b25e1e35fa5f74f (clean) |
+| Commit | 2e3dbcd8aa1ef53f1a8b495130f04380faaedc00 (clean) |
 | Corner | tt, 1.8 V, 27 C |
 | Netlists | laimix_core; laimix_replica; laimix_lobuf; laimix_ifbuf (schematic) |
 | Command | `signoff sim crossings/laimix_iip3.toml twotone --corner tt --schematic --out build/iip3` |
@@ -35,14 +35,14 @@ worse of the two IM3 products. The figures are given in the following table.
 
 | Input per tone (dBm) | IF fundamental (dBV) | IM3 10 MHz (dBV) | IM3 70 MHz (dBV) | IIP3 (dBm) |
 |---:|---:|---:|---:|---:|
-| -40.47 | -29.83 | -83.92 | -84.50 | -13.42 |
-| -34.45 | -23.70 | -65.46 | -65.97 | -13.57 |
-| -28.38 | -17.15 | -47.32 | -47.93 | -13.30 |
+| -40.49 | -31.01 | -89.23 | -89.96 | -11.38 |
+| -34.48 | -24.94 | -70.89 | -71.41 | -11.50 |
+| -28.43 | -18.58 | -51.77 | -52.29 | -11.84 |
 
-The IIP3, the lowest of the levels, is -13.57 dBm, which misses the
+The IIP3, the lowest of the levels, is -11.84 dBm, which meets the
 specification's stretch limit of at least -12 dBm. The IM3 grows
-3.03 dB/dB and the fundamental 1.05 dB/dB over these levels, and the
-one-tone floor lies 49.7 dB under the least IM3.
+3.11 dB/dB and the fundamental 1.03 dB/dB over these levels, and the
+one-tone floor lies 22.5 dB under the least IM3.
 
 ## 3. Fingerprint
 
@@ -59,7 +59,7 @@ contents at the time of the run.
 | cells/laimix_load.sp | 47323ccd3f1e642d407c4d273b5a5cf7d95ac8cbe76f9cc4d027bbb1f3c1255c |
 | cells/laimix_lobuf.sp | 2685e935241afc9ba88e6e66d1e10fa3bed9b847a886f48906556620c106e25c |
 | cells/laimix_quad.sp | 9949e1d9d13d5504eb8bc5d0bdae65ba20748c9856490b25ed44e3acab86419a |
-| cells/laimix_replica.sp | 32f107decab84678aa8991c9e77f0448e436a2dea0ba5840d136f37df828e320 |
+| cells/laimix_replica.sp | 1b8262791a522b54e85f71b0ad2eb46348b2ccf935c37fde9b3975a8386424a3 |
 | benches/tb_twotone.sp | 2b0e306e26f7607d0986c99f2a1b388ca2ee72a7dac4ce6790773dd823013044 |
 | benches/fixture.sp | 01f8a41c000a199abe2c063ed25b8d07438172a3fca1ef7e8c1a99e351046945 |
 | benches/twotone.py | d6b78f0ad8b5e1feaf184580e46cf6f8d828d4cc794b335dcbe7abb1fdceab32 |
@@ -68,21 +68,21 @@ contents at the time of the run.
 ## 4. Machine-readable lines
 
 ```iip3-record
-commit = a8a358301953d262f96be2330b25e1e35fa5f74f
+commit = 2e3dbcd8aa1ef53f1a8b495130f04380faaedc00
 dirty = no
 corner = tt
 conditions = tt, 1.8 V, 27 C
 netlist = c34b3bb50a9ceb06be26fc8ae459111cff6e08d30f3173088cf92249e714fcc0 laimix_core
-netlist = 238ea1089325a594b2c0f051369285f199f8775e1fcbc3c957a8334c3063dce5 laimix_replica
+netlist = 9d74d73da983339d768bacd7f16a11383c563ff4e31ce9f8e8bd9aba9b477d94 laimix_replica
 netlist = eef42bdbd9977b0c93b1ffa072a910d6c77786489454340c806d7b644642b508 laimix_lobuf
 netlist = a60e583a832e7eda683026520d42c3d4175dbf82c5f0d2273d092160a306ff8c laimix_ifbuf
-level = -40.4677 -29.8331 -83.9197 -84.5013 -13.4244
-level = -34.4544 -23.6994 -65.4589 -65.9692 -13.5746
-level = -28.3847 -17.1484 -47.3207 -47.9303 -13.2986
-iip3_dbm = -13.5746
-im3_slope = 3.0289
-fundamental_slope = 1.0498
-floor_margin_db = 49.7401
+level = -40.4915 -31.0126 -89.2257 -89.9582 -11.3849
+level = -34.4807 -24.9366 -70.8888 -71.4104 -11.5046
+level = -28.4335 -18.5812 -51.7662 -52.2943 -11.8409
+iip3_dbm = -11.8409
+im3_slope = 3.1067
+fundamental_slope = 1.0310
+floor_margin_db = 22.4803
 sha256 = 2a7ed5599cedae44c720bad8aa18bca36c2265b359296b986a4f2889708c3030 cells/laimix.sp
 sha256 = 8b23384ac591213b15b5e80040a326e006468191921657a3f56888fc5f2f0aa1 cells/laimix_core.sp
 sha256 = c2c41b142083969276a76f0488d31fdf7839e31a100f7c1be1e6a95536c02c2b cells/laimix_core_res.sp
@@ -91,7 +91,7 @@ sha256 = 85f96414f484b4ae26f34ba615da5c9cd4fb994330916f07e4bf20edd16a2019 cells/
 sha256 = 47323ccd3f1e642d407c4d273b5a5cf7d95ac8cbe76f9cc4d027bbb1f3c1255c cells/laimix_load.sp
 sha256 = 2685e935241afc9ba88e6e66d1e10fa3bed9b847a886f48906556620c106e25c cells/laimix_lobuf.sp
 sha256 = 9949e1d9d13d5504eb8bc5d0bdae65ba20748c9856490b25ed44e3acab86419a cells/laimix_quad.sp
-sha256 = 32f107decab84678aa8991c9e77f0448e436a2dea0ba5840d136f37df828e320 cells/laimix_replica.sp
+sha256 = 1b8262791a522b54e85f71b0ad2eb46348b2ccf935c37fde9b3975a8386424a3 cells/laimix_replica.sp
 sha256 = 2b0e306e26f7607d0986c99f2a1b388ca2ee72a7dac4ce6790773dd823013044 benches/tb_twotone.sp
 sha256 = 01f8a41c000a199abe2c063ed25b8d07438172a3fca1ef7e8c1a99e351046945 benches/fixture.sp
 sha256 = d6b78f0ad8b5e1feaf184580e46cf6f8d828d4cc794b335dcbe7abb1fdceab32 benches/twotone.py

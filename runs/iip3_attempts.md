@@ -77,7 +77,8 @@ are from `signoff sim crossings/laimix_iip3.toml twotone --corner tt
 Attempt 2 missed the stretch limit, and its other rows were not run.
 Attempt 3 meets it. Its one-tone floor lies 22.5 dB under the least IM3
 product, against 20 dB needed by the two-tone analysis. After the change was
-committed, `make iip3` was rerun and runs/iip3.md now holds its figure.
+committed, `make iip3` was rerun at commit 2e3dbcd and gave the same
+-11.84 dBm, which runs/iip3.md now holds and the iip3 bench accepts.
 
 ## 3. Other rows with attempt 3
 
