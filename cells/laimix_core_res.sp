@@ -7,10 +7,10 @@
 XIN   RFP RFN CSP CSN VBN VBCG VSS laimix_input
 XQUAD CSP CSN GP GN OUTP OUTN VSS  laimix_quad
 
-* 5.73 x 5.35 um, about 375 ohm: 1.2 mA gives the triode load's 0.45 V drop
+* 5.73 x 5.0 um, about 350 ohm: 1.2 mA gives the triode load's 0.42 V drop
 * at tt; VBL is left unconnected
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_5p73 l=5.35
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po_5p73 l=5.35
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_5p73 l=5.0
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po_5p73 l=5.0
 
 * estimated wire loads, as in laimix_core
 CWRFP  RFP  VSS 60f

@@ -94,6 +94,12 @@ netlist names laimix_core as extracted by Magic.
 The plots below are made by doc/plot_datasheet.py (`make plots`) from the
 committed records in runs/.
 
+The IIP3 row comes from runs/iip3.md, which `make iip3` writes from a
+two-tone run of the whole mixer on the schematic at tt. The first cut gave
+-13.6 dBm there. The loads' curvature near the triode edge set that figure,
+so the replica's reference drop was lowered from 0.45 to 0.42 V. The
+analysis and the three attempts are in runs/iip3_attempts.md.
+
 ![Conversion gain over corners](doc/gain_corners.png)
 
 ![Gain against RF frequency](doc/gain_frequency.png)
@@ -184,7 +190,8 @@ the schematic.
 
 What is not met or not built yet stands in signoff/pending, which CI prints.
 At this commit that is the model and its two agreement rows and the second
-circuit fault. The IIP3 stretch row is printed as unmet and gates nothing.
+circuit fault. The IIP3 stretch row is met at tt on the schematic (runs/iip3.md)
+and gates nothing, like every stretch row.
 
 ## 7. Documents
 
@@ -193,4 +200,5 @@ circuit fault. The IIP3 stretch row is printed as unmet and gates nothing.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
 - runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
+- runs/iip3_attempts.md: where the IM3 comes from, and the three recorded attempts on the IIP3 row.
 - runs/datasheet: gain and S11 against frequency per corner and the IF offset samples, each record headed by its commit, corner and netlists.
