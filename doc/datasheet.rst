@@ -11,8 +11,9 @@ common-gate NMOS pair presents 50 ohm per side to the differential RF input
 and turns the RF voltage into a current. An NMOS quad commutates that current
 at the LO rate into PMOS loads that are biased in triode, close to the
 saturation edge, by a replica loop that holds their drop at that of a
-res_high_po reference (about 0.45 V). The triode loads give about 5 dB more
-gain than resistors of the same DC drop. A limiting LO buffer turns the LO
+res_high_po reference (0.42 V at tt). The triode loads give about 4.3 dB
+more gain than res_high_po loads of the same DC drop (stretch row
+triode_advantage). A limiting LO buffer turns the LO
 sine into make-before-break gate drive, and source followers drive the next
 IF stage. A static test mode holds the quad in either state so that a
 production tester can check the gain with a 20 MHz tone and no LO.
@@ -39,7 +40,7 @@ The top cell ``laimix`` has the ports given in the following table.
      - 1.62 to 1.98 V, ground
    * - RFP, RFN
      - in
-     - RF, 50 ohm per side, DC about 0.45 V, AC-coupled on the board
+     - RF, 50 ohm per side, DC about 0.44 V, AC-coupled on the board
    * - LOP, LON
      - in
      - LO sine at RF minus IF, 0.3 V peak per side from 50 ohm (0.15 to

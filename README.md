@@ -189,9 +189,8 @@ the schematic.
 ## 6. Open items
 
 What is not met or not built yet stands in signoff/pending, which CI prints.
-At this commit that is the model and its two agreement rows and the second
-circuit fault. The IIP3 stretch row is met at tt on the schematic (runs/iip3.md)
-and gates nothing, like every stretch row.
+At this commit the list is empty: every row of the specification is built
+and met, the stretch rows included.
 
 ## 7. Documents
 
