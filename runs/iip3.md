@@ -13,7 +13,7 @@ The run is given in the following table.
 
 | Item | Value |
 |---|---|
-| Commit | 2e3dbcd8aa1ef53f1a8b495130f04380faaedc00 (clean) |
+| Commit | c6385b24c51125a50fc29836bc3c0533d44523c0 (with uncommitted changes) |
 | Corner | tt, 1.8 V, 27 C |
 | Netlists | laimix_core; laimix_replica; laimix_lobuf; laimix_ifbuf (schematic) |
 | Command | `signoff sim crossings/laimix_iip3.toml twotone --corner tt --schematic --out build/iip3` |
@@ -53,7 +53,7 @@ contents at the time of the run.
 |---|---|
 | cells/laimix.sp | 2a7ed5599cedae44c720bad8aa18bca36c2265b359296b986a4f2889708c3030 |
 | cells/laimix_core.sp | 8b23384ac591213b15b5e80040a326e006468191921657a3f56888fc5f2f0aa1 |
-| cells/laimix_core_res.sp | c2c41b142083969276a76f0488d31fdf7839e31a100f7c1be1e6a95536c02c2b |
+| cells/laimix_core_res.sp | 10a15f2c66c73b8ebc7e8fac1a584ba49e96976525bb17a393821e18578b48f4 |
 | cells/laimix_ifbuf.sp | cae03180dbcb106572072b99ee812834acc4e600f6ec7d69845ce78fb53bc51a |
 | cells/laimix_input.sp | 85f96414f484b4ae26f34ba615da5c9cd4fb994330916f07e4bf20edd16a2019 |
 | cells/laimix_load.sp | 47323ccd3f1e642d407c4d273b5a5cf7d95ac8cbe76f9cc4d027bbb1f3c1255c |
@@ -68,8 +68,8 @@ contents at the time of the run.
 ## 4. Machine-readable lines
 
 ```iip3-record
-commit = 2e3dbcd8aa1ef53f1a8b495130f04380faaedc00
-dirty = no
+commit = c6385b24c51125a50fc29836bc3c0533d44523c0
+dirty = yes
 corner = tt
 conditions = tt, 1.8 V, 27 C
 netlist = c34b3bb50a9ceb06be26fc8ae459111cff6e08d30f3173088cf92249e714fcc0 laimix_core
@@ -85,7 +85,7 @@ fundamental_slope = 1.0310
 floor_margin_db = 22.4803
 sha256 = 2a7ed5599cedae44c720bad8aa18bca36c2265b359296b986a4f2889708c3030 cells/laimix.sp
 sha256 = 8b23384ac591213b15b5e80040a326e006468191921657a3f56888fc5f2f0aa1 cells/laimix_core.sp
-sha256 = c2c41b142083969276a76f0488d31fdf7839e31a100f7c1be1e6a95536c02c2b cells/laimix_core_res.sp
+sha256 = 10a15f2c66c73b8ebc7e8fac1a584ba49e96976525bb17a393821e18578b48f4 cells/laimix_core_res.sp
 sha256 = cae03180dbcb106572072b99ee812834acc4e600f6ec7d69845ce78fb53bc51a cells/laimix_ifbuf.sp
 sha256 = 85f96414f484b4ae26f34ba615da5c9cd4fb994330916f07e4bf20edd16a2019 cells/laimix_input.sp
 sha256 = 47323ccd3f1e642d407c4d273b5a5cf7d95ac8cbe76f9cc4d027bbb1f3c1255c cells/laimix_load.sp
