@@ -199,10 +199,12 @@ g_ds,sw)/(g_m + g_mb + g_ds)_sw, because the conducting switch raises its
 source impedance with the load on its drain. The predicted gain is the
 test-mode gain at the tester pins times the switching factor and the
 roll-off. Both are held against the transistor gain at 1.43 GHz of the same
-netlist (rows model_direct and model_predicted). Most of their remaining
-error comes from the source followers, which lose about 0.45 dB more while
-mixing than their small-signal gain, because the core's IF nodes carry LO
-harmonics.
+netlist (rows model_direct and model_predicted). Both read high by 0.2 to
+0.9 dB. Most of that comes from the source followers. In a copy of the
+model bench's mixing deck that also wrote the core's IF nodes (tt, extracted
+core, first-cut 0.45 V drop, run outside CI), the followers passed 0.836 of
+the IF while mixing against 0.882 small-signal, because the core's IF nodes
+also carry LO harmonics.
 
 The SSB noise figure is taken from .noise runs with the quad static, at 20
 MHz and at 1.43 GHz, grouped by block (source resistors, CG devices and
@@ -219,7 +221,19 @@ The yield estimate draws the thresholds of the sinks, loads, followers and
 follower sinks 1000 times with the kit's matching constants (sigma A_VT /
 sqrt(W L)) and carries them into the IF offset and the worse-state test-mode
 gain through first-order sensitivities. It is printed beside the 30
-transistor samples of runs/datasheet/offset_ss_cold.csv.
+transistor samples of runs/datasheet/offset_ss_cold.csv. It reads the
+offset about 30 % narrower than the transistors do, because it leaves out
+the CG devices, the switches and the layout's own asymmetry, and its gain
+spread is narrower still. It is a check of the budget, not a substitute for
+the 30 samples that the rows use.
+
+The SSB noise figure of 10.3 dB at tt (model bench, sign-off run of section
+4) meets the stretch limit of 14 dB. The
+closed form of the paper's eq. 31 reads 7.4 dB from the same operating
+point, because its reference holds the source noise folded from every LO
+harmonic, which the SSB figure counts as noise.
+
+.. include:: model_figures.rst
 
 8. Faults
 ---------
@@ -247,8 +261,32 @@ the following table.
 
 .. include:: fault_model.rst
 
-9. Layout
+9. Curves
 ---------
+
+The plots below are drawn by doc/plot_datasheet.py (``make plots``) from
+committed records. Each title names its corners, its netlist and its run.
+The gain and S11 sweeps and the offset samples come from ``make
+datasheet_records`` (runs/datasheet), the model plots and the corner gains
+from the sign-off run of section 4 (runs/signoff). The crossing corners in
+the corner-gain plot come from ``make crossings`` (runs/crossings), which
+was last run before the replica drop went from 0.45 to 0.42 V. They show
+the first cut's bias and were not run again after that change.
+
+.. image:: gain_frequency.png
+
+.. image:: s11_frequency.png
+
+.. image:: if_sweep.png
+
+.. image:: offset_samples.png
+
+.. image:: model_gain.png
+
+.. image:: gain_corners.png
+
+10. Layout
+----------
 
 The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
 generators and measures 109.6 by 44.2 um. The sinks share one diffusion with

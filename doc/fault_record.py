@@ -11,6 +11,8 @@ import shutil
 import subprocess
 import sys
 
+from doc.signoff_record import commit
+
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 PATCH   = "tests/faults/replica_quarter_load.patch"
 COPY    = ROOT / "build" / "fault_record"
@@ -32,21 +34,19 @@ def run(command, cwd):
 def bench_figures(root, bench, corner):
     out = root / "build" / "fault_runs" / f"{bench}_{corner}"
     shutil.rmtree(out, ignore_errors=True)
-    run(["signoff", "sim", "signoff/laimix.toml", bench, "--corner", corner, "--samples", "0",
-         "--out", str(out)], root)
+    # signoff sim exits 1 on a missed row, which the fault is meant to cause,
+    # so the figures that the bench printed are what counts
+    subprocess.run(["signoff", "sim", "signoff/laimix.toml", bench, "--corner", corner, "--samples", "0",
+                    "--out", str(out)], cwd=root, capture_output=True, text=True)
     log = out / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"fault_record: {bench} at {corner} left no log under {out}")
     found = {}
     for line in log.read_text().splitlines():
         match = FIGURE.match(line)
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
-
-
-def commit():
-    head = run(["git", "rev-parse", "--short", "HEAD"], ROOT).strip()
-    dirty = run(["git", "status", "--porcelain", "--untracked-files=no"], ROOT).strip()
-    return f"{head}{' with uncommitted changes' if dirty else ''}"
 
 
 def main():

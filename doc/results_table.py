@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # results_table.py   results table of the datasheet and README
 # ----------------------------------------------------------------------------
-"""Write doc/results.rst and the results table of README.md from
-runs/signoff/rows.csv and the limits of signoff/laimix.toml (make
+"""Write doc/results.rst, doc/model_figures.rst and the results table of
+README.md from runs/signoff and the limits of signoff/laimix.toml (make
 results_table). With --check, fail if either file differs from what the
 records give."""
 
@@ -21,7 +21,8 @@ END     = "<!-- end of results table -->"
 
 # rows that the model gives, and rows that a record outside the run gives
 MODEL_ROWS  = {"model_direct", "model_predicted", "noise_figure"}
-RECORD_ROWS = {"iip3": "schematic, make iip3 (runs/iip3.md)"}
+RECORD_ROWS = {"iip3": "schematic, make iip3 (runs/iip3.md)",
+               "triode_advantage": "schematic (resistor-load core against triode core)"}
 
 
 def specification():
@@ -87,16 +88,18 @@ def table_rows():
                 cells.append(value_text(found))
                 status.append(met(spec, found))
         if name in MODEL_ROWS:
-            source = f"model, run at {commit}"
+            source = "model"
         elif name in RECORD_ROWS:
             source = RECORD_ROWS[name]
         else:
-            source = f"extracted core, run at {commit}"
+            source = "extracted core"
         verdict = "met" if all(status) else "not met"
-        if spec.get("stretch"):
+        if "min" not in spec and "max" not in spec:
+            verdict = "measured"
+        elif spec.get("stretch"):
             verdict += " (stretch)"
         unit = spec.get("unit", "")
-        rows.append([spec.get("about", name), limit_text(spec), *[f"{cell} {unit}".strip() for cell in cells],
+        rows.append([spec.get("about", name), limit_text(spec), *[f"{cell} {unit}".strip() if cell else "" for cell in cells],
                      verdict, source])
     return commit, rows
 
@@ -105,10 +108,12 @@ HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Status", "Source"]
 
 
 def restructured(commit, rows):
-    lines = [f"Every row of the specification and every project row is given in the following",
-             f"table, from the sign-off run at commit {commit} (runs/signoff/rows.csv). A",
-             "mismatch row gives the mean less and plus 3 sigma, or the share of passing",
-             "samples, of 30 samples at ss_cold. This table is written by",
+    lines = ["Every row of the specification and every project row is given in the following",
+             f"table, from ``signoff run signoff/laimix.toml`` at commit {commit}",
+             "(runs/signoff/rows.csv). Transistor rows use the extracted core with the other",
+             "blocks on the schematic, and model rows compare the model with those",
+             "transistors. A mismatch row gives the mean less and plus 3 sigma, or the share",
+             "of passing samples, of 30 samples at ss_cold. This table is written by",
              "doc/results_table.py.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 34 14 10 10 10 10 18", ""]
     for row in [HEADER, *rows]:
@@ -131,9 +136,59 @@ def readme_with(table):
     return pattern.sub(lambda _: f"{START}\n{table}\n{END}", text)
 
 
+# model figures of the datasheet: name, words, format
+MODEL_FIGURES = [
+    ("transistor_gain_db",        "transistor gain at 1.43 GHz (dB)",             "{:.2f}"),
+    ("direct_gain_db",            "model gain, direct (dB)",                      "{:.2f}"),
+    ("predicted_gain_db",         "model gain, from test mode (dB)",              "{:.2f}"),
+    ("gm_cg_ms",                  "g_m + g_mb + g_ds of the CG device (mS)",      "{:.2f}"),
+    ("g_load_ms",                 "load g_ds (mS)",                               "{:.3f}"),
+    ("g_ds_d_ms",                 "g_ds,D with the stack (mS)",                   "{:.3f}"),
+    ("a_sf",                      "follower gain A_SF",                           "{:.3f}"),
+    ("delta_ps",                  "Delta (ps)",                                   "{:.1f}"),
+    ("switching_excess_db",       "sinc(pi Delta f_LO) (dB)",                     "{:.2f}"),
+    ("rolloff_db",                "input roll-off at 1.43 GHz (dB)",              "{:.2f}"),
+    ("if_loss_100_db",            "model loss at 100 MHz IF (dB)",                "{:.2f}"),
+    ("nf_ssb_db",                 "SSB noise figure from .noise (dB)",            "{:.1f}"),
+    ("nf_eq31_db",                "noise figure by the paper's eq. 31 (dB)",      "{:.1f}"),
+    ("gamma_switch",              "gamma of a switch",                            "{:.2f}"),
+    ("yield_offset_low_mv",       "1000-sample offset, mean - 3 sigma (mV)",      "{:.1f}"),
+    ("yield_offset_high_mv",      "1000-sample offset, mean + 3 sigma (mV)",      "{:.1f}"),
+    ("yield_gain_min_db",         "1000-sample least predicted gain (dB)",        "{:.2f}"),
+    ("yield_gain_ok",             "1000-sample share of predicted gain >= 9 dB",  "{:.3f}"),
+]
+
+
+def model_table(commit):
+    path = ROOT / "runs" / "signoff" / "figures.csv"
+    lines = path.read_text().splitlines()
+    values = {}
+    for row in csv.DictReader(line for line in lines if line and not line.startswith("#")):
+        if row["run"] == "laimix" and row["bench"] == "model":
+            values[(row["figure"], row["corner"])] = float(row["value"])
+    out = ["The model's inputs and figures are given in the following table, from the",
+           f"model bench in the same sign-off run (commit {commit}, runs/signoff/figures.csv).",
+           "The 1000-sample rows are the model's estimate at each corner. The 30",
+           "transistor samples at ss_cold (runs/datasheet/offset_ss_cold.csv) read",
+           "{} to {} mV of offset at 3 sigma and a least predicted gain of {} dB,".format(
+               *(f"{values[(name, 'ss_cold')]:.1f}" for name in
+                 ("samples30_offset_low_mv", "samples30_offset_high_mv", "samples30_gain_min_db"))),
+           "with every sample above 9 dB. This table is written by doc/results_table.py.", "",
+           ".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12", "",
+           "   * - Figure", "     - tt", "     - ss_cold", "     - ff_hot"]
+    for name, words, form in MODEL_FIGURES:
+        out.append(f"   * - {words}")
+        for corner in CORNERS:
+            if (name, corner) not in values:
+                raise ValueError(f"{path}: no model figure {name} at {corner}")
+            out.append(f"     - {form.format(values[(name, corner)])}")
+    return "\n".join(out) + "\n"
+
+
 def main(arguments):
     commit, rows = table_rows()
     outputs = {ROOT / "doc" / "results.rst": restructured(commit, rows),
+               ROOT / "doc" / "model_figures.rst": model_table(commit),
                ROOT / "README.md": readme_with(markdown(rows))}
     if "--check" in arguments:
         stale = [path.name for path, text in outputs.items() if path.read_text() != text]

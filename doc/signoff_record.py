@@ -18,15 +18,18 @@ ROOT    = pathlib.Path(__file__).resolve().parent.parent
 RUNS    = ("laimix", "laimix_core")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LOGS    = ("run.log", "post.log", "command.log")
+INPUTS  = ("cells", "benches", "model", "signoff", "layout", "Makefile", "runs/iip3.md",
+           "runs/datasheet/offset_ss_cold.csv")
 FIGURE  = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # only the run's own inputs count; records and documents change after it
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
-    return f"{head}{' with uncommitted changes' if dirty else ''}"
+    return f"{head}{' with uncommitted changes to its inputs' if dirty else ''}"
 
 
 def netlists(folder):

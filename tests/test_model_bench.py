@@ -101,3 +101,12 @@ def test_matching_constants_from_header(tmp_path):
     header.write_text(f".include {models}\n")
     with pytest.raises(SimulationError):
         model_bench.matching_constants(header)
+
+
+# ----------------------------------------------------------------------------
+# datasheet table
+# ----------------------------------------------------------------------------
+
+def test_results_table_follows_its_record():
+    from doc import results_table
+    results_table.main(["--check"])

@@ -89,6 +89,29 @@ the schematic" because the other blocks are not drawn, and each run's
 netlist names laimix_core as extracted by Magic.
 
 <!-- results table: written by doc/results_table.py from runs/signoff/rows.csv -->
+| Row | Limit | tt | ss_cold | ff_hot | Status | Source |
+|---|---|---|---|---|---|---|
+| Whole mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF | at least 10 dB | 16.3 dB |  |  | met | extracted core |
+| Conversion gain, 1.43 GHz RF, 20 MHz IF, every corner (extracted core) | at least 10 dB | 16.3 dB | 22.9 dB | 12.4 dB | met | extracted core |
+| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF (extracted core) | -3 to 3 dB | 0.577 dB | 0.94 dB | 0.515 dB | met | extracted core |
+| S11, worst over the three WMTS bands and both static quad states (extracted core) | at most -8 dB | -17.6 dB | -15 dB | -18.3 dB | met | extracted core |
+| Supply power while mixing at 1.43 GHz | at most 28 mW | 12.2 mW |  |  | met | extracted core |
+| Phase of the 20 MHz test-mode gain, LOPOL high against LOPOL low | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met | extracted core |
+| Share of 30 mismatch samples whose test-mode gain times the switching factor reaches 9 dB (28 of 30) | at least 0.93 |  | 1 |  | met | extracted core |
+| IF output DC offset, the worse LOPOL state, mean plus and minus 3 sigma, no trim | -25 to 25 mV |  | -17 to 14.2 mV |  | met | extracted core |
+| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 mV |  | 221 mV |  | met | extracted core |
+| Phase margin of the replica-bias loop with the load gates as its load | at least 45 deg | 78.2 deg | 64.7 deg | 84.4 deg | met | extracted core |
+| Phase margin of the self-biased LO input stage | at least 45 deg | 92.7 deg | 90.2 deg | 95.3 deg | met | extracted core |
+| Replica bias and LO input bias within 1 % of final after a supply ramp | at most 10 us | 0.753 us | 0.719 us | 0.953 us | met | extracted core |
+| Model gain from operating points less transistor gain, 1.43 GHz | -1.5 to 1.5 dB | 0.408 dB | 0.847 dB | 0.182 dB | met | model |
+| Gain predicted from test mode less transistor gain, 1.43 GHz | -1.5 to 1.5 dB | 0.389 dB | 0.546 dB | 0.409 dB | met | model |
+| SSB noise figure, model estimate from .noise with the quad static | at most 14 dB | 10.3 dB |  |  | met (stretch) | model |
+| Two-tone IIP3 on the schematic, recorded by make iip3 | at least -12 dBm | -11.8 dBm |  |  | met (stretch) | schematic, make iip3 (runs/iip3.md) |
+| Gain with triode loads less gain with res_high_po loads of the same DC drop | reported | 4.28 dB |  |  | measured | schematic (resistor-load core against triode core) |
+| IF path -3 dB frequency in test mode, RF nodes to IF pins, keeps a 100 MHz IF within 1 dB | at least 200 MHz | 283 MHz | 308 MHz | 233 MHz | met | extracted core |
+| Conversion gain at 1.43 GHz with the LO at 0.15 V peak per side, mixing from the idle state | at least 10 dB | 16.3 dB | 22.9 dB | 12.3 dB | met | extracted core |
+| Conversion gain at 1.43 GHz with the LO at 0.6 V peak per side, mixing from the idle state | at least 10 dB | 16.3 dB | 22.8 dB | 12.4 dB | met | extracted core |
+| Lower quad gate over VDD from the end of a supply ramp, mixing mode, LO absent | at least 0.9 | 1 | 1 | 1 | met | extracted core |
 <!-- end of results table -->
 
 The plots below are made by doc/plot_datasheet.py (`make plots`) from the
@@ -144,7 +167,7 @@ The picture is made by doc/plot_layout.py (`make layout_plot`).
 
 The first command draws the core and runs the mixer bench at typical, and the
 second draws the core, runs the unit tests and both sign-off configurations.
-Both install the Python packages that the project imports (numpy,
+Both install the Python packages that the project imports (numpy, scipy,
 matplotlib, pytest) when they are missing.
 
 ```
@@ -170,7 +193,11 @@ offset samples at ss_cold, and writes their CSV records to runs/datasheet,
 `make iip3` runs the two-tone bench at tt on the schematic and rewrites
 runs/iip3.md (a generated file, which the iip3 bench reads and refuses once
 a cell, the deck or the measurement code has changed),
-and `make plots` and `make layout_plot` redraw the datasheet pictures.
+`make signoff_record` keeps the figures of the last sign-off run in
+runs/signoff, `make results_table` rewrites the results tables from them,
+`make fault_record` runs the model with the replica fault planted in a copy
+(doc/fault_model.rst), and `make plots` and `make layout_plot` redraw the
+datasheet pictures.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. Its
 wall times on this machine (8 cores) are given in the following table.
@@ -180,6 +207,7 @@ wall times on this machine (8 cores) are given in the following table.
 | .ci/run, clean clone, empty HOME, commit 563cd4d | extracted | 16 min 28 s |
 | signoff run signoff/laimix.toml in that run | extracted | 16 min 17 s (spec 901 s, faults 76 s) |
 | signoff run signoff/laimix.toml, commit c8bcb6a (same circuits), layout key removed in a scratch copy | schematic | 5 min 58 s |
+| signoff run signoff/laimix.toml, commit 7cf72f7 with the model bench, in the working checkout | extracted | spec 1224 s, faults 158 s |
 
 The start-up bench is the longest. A corner takes about 15 minutes on the
 extracted core (14 min 49 s at ss_cold and 15 min 28 s at ff_hot, one
@@ -194,10 +222,13 @@ and met, the stretch rows included.
 
 ## 7. Documents
 
+- doc/datasheet.rst: the datasheet.
 - doc/design_review.rst: the plan's review findings and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
 - runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
+- runs/iip3_attempts.md: the IIP3 analysis and its three attempts.
+- runs/signoff: every figure and row of the sign-off run that the datasheet quotes.
 - runs/iip3_attempts.md: where the IM3 comes from, and the three recorded attempts on the IIP3 row.
 - runs/datasheet: gain and S11 against frequency per corner and the IF offset samples, each record headed by its commit, corner and netlists.
