@@ -1,5 +1,5 @@
 The replica fault's effect on the model is given in the following table, from
-``make fault_record`` at commit 7cf72f7 with uncommitted changes (extracted core, other blocks on the
+``make fault_record`` at commit 013e98d (extracted core, other blocks on the
 schematic, no mismatch). The design column runs the project as it is, the
 fault column a copy with tests/faults/replica_quarter_load.patch applied. This text is written by
 doc/fault_record.py.
