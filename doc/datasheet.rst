@@ -12,8 +12,8 @@ and turns the RF voltage into a current. An NMOS quad commutates that current
 at the LO rate into PMOS loads that are biased in triode, close to the
 saturation edge, by a replica loop that holds their drop at that of a
 res_high_po reference (0.42 V at tt). The triode loads give about 4.3 dB
-more gain than res_high_po loads of the same DC drop (stretch row
-triode_advantage). A limiting LO buffer turns the LO
+more gain than res_high_po loads of the same DC drop at tt (stretch row
+triode_advantage, schematic, sign-off run of section 4). A limiting LO buffer turns the LO
 sine into make-before-break gate drive, and source followers drive the next
 IF stage. A static test mode holds the quad in either state so that a
 production tester can check the gain with a 20 MHz tone and no LO.
@@ -200,7 +200,7 @@ source impedance with the load on its drain. The predicted gain is the
 test-mode gain at the tester pins times the switching factor and the
 roll-off. Both are held against the transistor gain at 1.43 GHz of the same
 netlist (rows model_direct and model_predicted). Both read high by 0.2 to
-0.9 dB. Most of that comes from the source followers. In a copy of the
+0.9 dB (extracted core, sign-off run of section 4). Most of that comes from the source followers. In a copy of the
 model bench's mixing deck that also wrote the core's IF nodes (tt, extracted
 core, first-cut 0.45 V drop, run outside CI), the followers passed 0.836 of
 the IF while mixing against 0.882 small-signal, because the core's IF nodes

@@ -14,12 +14,11 @@ import tomllib
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 ROWS    = ROOT / "runs" / "signoff" / "rows.csv"
-IIP3    = ROOT / "runs" / "iip3.md"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 START   = "<!-- results table: written by doc/results_table.py from runs/signoff/rows.csv -->"
 END     = "<!-- end of results table -->"
 
-# rows that the model gives, and rows that a record outside the run gives
+# rows that the model gives, and rows on another netlist than the extracted core
 MODEL_ROWS  = {"model_direct", "model_predicted", "noise_figure"}
 RECORD_ROWS = {"iip3": "schematic, make iip3 (runs/iip3.md)",
                "triode_advantage": "schematic (resistor-load core against triode core)"}
