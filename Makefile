@@ -148,15 +148,20 @@ replay:
 pending:
 	@cat signoff/pending
 
-# drawn core, Magic in batch; build/layout holds the .mag cells and the GDS
+# drawn blocks, Magic in batch; build/layout/NAME holds each block's .mag
+# cells and GDS, a folder a block because the generated device cells of two
+# scripts can share a name
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-layout:
-	rm -rf build/layout && mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/laimix_core.tcl < /dev/null > build/layout.log 2>&1 \
-	  || { tail -20 build/layout.log; exit 1; }
-	@test -s build/layout/laimix_core.gds || { tail -20 build/layout.log; exit 1; }
+layout: $(addprefix layout_,$(DRAWN))
+
+layout_%: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 
 # PNG of the drawn core for the datasheet
 layout_plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/laimix_core.gds doc/laimix_core.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/laimix_core/laimix_core.gds doc/laimix_core.png

@@ -181,10 +181,9 @@ def static_deck(nets):
 
 
 def mixing_deck():
-    header, netlist, _ = spice.environment()
     root = spice.ROOT
     deck = spice.deck_head("* laimix model: mixing at 1.43 GHz with replay devices",
-                           [header, netlist, root / "cells" / "laimix.sp", root / "benches" / "fixture.sp",
+                           [*spice.mixer_files(), root / "benches" / "fixture.sp",
                             root / "benches" / "replay.sp", root / "benches" / "copies.sp",
                             root / "benches" / "probes.sp"])
     switches = ("xra1", "xra2", "xrb1", "xrb2")

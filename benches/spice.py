@@ -37,11 +37,40 @@ def deck_head(title, files):
     return "\n".join([title, *(f".include {path}" for path in files), ""])
 
 
+# schematics of the mixer's blocks, children first
+BLOCK_FILES = ("laimix_input.sp", "laimix_quad.sp", "laimix_load.sp", "laimix_core.sp",
+               "laimix_replica.sp", "laimix_lobuf.sp", "laimix_ifbuf.sp")
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def missing_blocks(netlist):
+    """Schematic files of the blocks that signoff's netlist does not hold.
+
+    A configuration of one drawn block hands a bench that block alone, so
+    the others come from their schematics; a file is left out once the
+    netlist defines any subcircuit that the file defines."""
+    supplied = {name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text())}
+    files = []
+    for name in BLOCK_FILES:
+        path = ROOT / "cells" / name
+        defined = {cell.lower() for cell in SUBCKT.findall(path.read_text())}
+        if not defined:
+            raise SimulationError(f"{name}: no subcircuit")
+        if not defined & supplied:
+            files.append(path)
+    return files
+
+
+def mixer_files():
+    """Models, cells and top level of a deck that holds the mixer."""
+    header, netlist, _ = environment()
+    return [header, netlist, *missing_blocks(netlist), ROOT / "cells" / "laimix.sp"]
+
+
 def preamble(title):
     """Title, models and cells of a bench deck, with the mixer's top level."""
-    header, netlist, _ = environment()
-    return deck_head(title, [header, netlist, ROOT / "cells" / "laimix.sp",
-                             ROOT / "benches" / "fixture.sp"])
+    return deck_head(title, [*mixer_files(), ROOT / "benches" / "fixture.sp"])
 
 
 def replay_preamble(title):

@@ -5,6 +5,13 @@
 * ----------------------------------------------------------------------------
 
 .include cells/laimix.sp
+.include cells/laimix_input.sp
+.include cells/laimix_quad.sp
+.include cells/laimix_load.sp
+.include cells/laimix_core.sp
+.include cells/laimix_replica.sp
+.include cells/laimix_lobuf.sp
+.include cells/laimix_ifbuf.sp
 .include benches/fixture.sp
 
 .param vac_replica=0 iac_replica=0 vac_lop=0 iac_lop=0 vac_lon=0 iac_lon=0

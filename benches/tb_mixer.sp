@@ -5,6 +5,13 @@
 * ----------------------------------------------------------------------------
 
 .include cells/laimix.sp
+.include cells/laimix_input.sp
+.include cells/laimix_quad.sp
+.include cells/laimix_load.sp
+.include cells/laimix_core.sp
+.include cells/laimix_replica.sp
+.include cells/laimix_lobuf.sp
+.include cells/laimix_ifbuf.sp
 .include benches/replay.sp
 .include benches/fixture.sp
 .include benches/copies.sp

@@ -5,7 +5,7 @@
 drc off
 units internal
 snap internal
-set out build/layout
+set out build/layout/laimix_core
 file mkdir $out
 cd $out
 load laimix_core -silent

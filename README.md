@@ -132,7 +132,7 @@ analysis and the three attempts are in runs/iip3_attempts.md.
 ## 4. Layout
 
 The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
-generators, and `make layout` writes build/layout/laimix_core.mag and .gds.
+generators, and `make layout` writes build/layout/NAME/NAME.mag and .gds for each drawn block.
 It measures 109.6 by 44.2 um (4848 um2). The rows are arranged as in the
 following table.
 
