@@ -95,15 +95,4 @@ XSENSE_N pulldown replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.2
 * 1 / 1 um sinks about 80 uA at ss_cold, 13 V/us on the load gates
 XPULL VBL pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- Estimated wire loads --------------------------------------------------
-
-* These stand for the routing until the block is drawn.
-CWREP  replica           VSS 30f
-CWREF  reference         VSS 30f
-CWREPS replica_shifted   VSS 15f
-CWREFS reference_shifted VSS 15f
-CWMIR  mirror            VSS 15f
-CWVBO  VBO               VSS 20f
-CWPULL pulldown          VSS 5f
-
 .ends laimix_replica

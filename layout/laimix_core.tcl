@@ -5,6 +5,7 @@
 drc off
 units internal
 snap internal
+source layout/lib/draw.tcl
 set out build/layout/laimix_core
 file mkdir $out
 cd $out
@@ -13,126 +14,15 @@ cellname delete (UNNAMED)
 cellname filepath laimix_core .
 
 # ---------------------------------------------------------------- drawing procs
-# Coordinates are in um and snap to the 5 nm grid.
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc place {cell name x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
-# via1 onto a source or drain strip, spanning a bus; the strip is widened
-# under it because the kit's strips are narrower than a via
-proc strip_via {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.02}] [expr {$x + 0.13}] [expr {$y2 - 0.02}]
-    rect via1   [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
-}
-
-# via2 from a bus up to a trunk
-proc trunk_via {x y1 y2} {
-    rect via2 [expr {$x - 0.2}] [expr {$y1 + 0.06}] [expr {$x + 0.2}] [expr {$y2 - 0.06}]
-}
-
-proc trunk {x y1 y2} {
-    rect metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-}
 
 # gate bar to a metal3 line through a metal2 stub; the bar is widened away
 # from the diffusion, on the side given by out (1 up, -1 down)
 proc gate_drop {x ybar out yline} {
-    if {$out > 0} {
-        set lo $ybar
-        set hi [expr {$ybar + 0.29}]
-    } else {
-        set lo [expr {$ybar - 0.29}]
-        set hi $ybar
-    }
-    rect metal1 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
-    rect via1   [expr {$x - 0.13}] [expr {$lo + 0.015}] [expr {$x + 0.13}] [expr {$hi - 0.015}]
+    pad_via $x $ybar $out
+    set lo [expr {min($ybar, $ybar + 0.29 * $out)}]
+    set hi [expr {max($ybar, $ybar + 0.29 * $out)}]
     rect metal2 [expr {$x - 0.2}] [expr {min($lo, $yline) - 0.2}] [expr {$x + 0.2}] [expr {max($hi, $yline) + 0.2}]
     rect via2   [expr {$x - 0.14}] [expr {$yline - 0.14}] [expr {$x + 0.14}] [expr {$yline + 0.14}]
-}
-
-proc ptap {x1 x2 y} {
-    rect psd    $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect li     [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect psc    [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
-    rect mcon   [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-proc ntap {x1 x2 y} {
-    rect nsd    $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect li     [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect nsc    [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
-    rect mcon   [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-# label on metal in the top cell, made a port when given an index
-proc pin {name layer x1 y1 x2 y2 {index {}}} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    if {$index ne {}} {
-        port make $index
-    }
-}
-
-# A dummy sits on its own diffusion with drain, gate and source on one rail,
-# so LVS drops it. Its strips run to the rail's tap strip and its gate
-# contact is tied to the strips on the far side. A one-sided gate contact
-# moves the generated cell's origin off the diffusion centre (0.155 um for
-# these nfets, 0.18 um for the pfet), so the dummy is placed by its diffusion.
-proc nfet_dummy {cell name x y w offset tap} {
-    set origin [expr {$y + 0.155}]
-    place $cell $name $x $origin
-    set top [expr {$y + $w / 2.0}]
-    set bottom [expr {$y - $w / 2.0}]
-    foreach side {-1 1} {
-        set strip [expr {$x + $side * $offset}]
-        rect metal1 [expr {$strip - 0.115}] [expr {$tap - 0.15}] [expr {$strip + 0.115}] $bottom
-    }
-    rect metal1 [expr {$x - $offset - 0.115}] [expr {$top - 0.06}] [expr {$x + $offset + 0.115}] [expr {$top + 0.39}]
-}
-
-proc pfet_dummy {cell name x y w offset tap} {
-    set origin [expr {$y - 0.18}]
-    place $cell $name $x $origin
-    set top [expr {$y + $w / 2.0}]
-    set bottom [expr {$y - $w / 2.0}]
-    foreach side {-1 1} {
-        set strip [expr {$x + $side * $offset}]
-        rect metal1 [expr {$strip - 0.115}] $top [expr {$strip + 0.115}] [expr {$tap + 0.15}]
-    }
-    rect metal1 [expr {$x - $offset - 0.115}] [expr {$bottom - 0.435}] [expr {$x + $offset + 0.115}] [expr {$bottom + 0.06}]
-}
-
-# buses and strip vias of a two-device row on one diffusion
-# Odd strips go to the rail, and the even ones alternate between the devices'
-# drains, first bus A, then bus B.
-proc shared_row {fingers pitch span rail_edge a_bus b_bus rail_bus} {
-    rect metal2 -$span [lindex $a_bus 0] $span [lindex $a_bus 1]
-    rect metal2 -$span [lindex $b_bus 0] $span [lindex $b_bus 1]
-    rect metal2 -$rail_edge [lindex $rail_bus 0] $rail_edge [lindex $rail_bus 1]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {($k - $fingers / 2) * $pitch}]
-        if {$k % 2} {
-            strip_via $x {*}$rail_bus
-        } elseif {($k / 2) % 2 == 0} {
-            strip_via $x {*}$a_bus
-        } else {
-            strip_via $x {*}$b_bus
-        }
-    }
 }
 
 # ---------------------------------------------------------------- devices
