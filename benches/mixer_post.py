@@ -20,16 +20,27 @@ COLUMNS = ("time rfp rfn ifp ifn ia1 ia2 ib1 ib2 "
 IF_FREQUENCY = 20e6
 IF_PERIODS   = 2
 
+# The gain is read over the last two IF periods of the run. The two periods
+# before them must give the same gain within this, or VBL and the bias are
+# still moving after TEST was released and the record is refused.
+SETTLING_LIMIT = 0.05   # dB
+
 # pair currents and the headroom of each switch, in record order
 PAIRS = (("ia1", "ia2", "ha1", "ha2"),
          ("ib1", "ib2", "hb1", "hb2"))
 
 
-def measure(path, rf_frequency, rf_periods):
+def measure(path, rf_frequency, rf_periods, settling=False):
+    """Gain, commutation and headroom over the record's last IF periods, and
+    with settling the change of gain from the window before."""
     record = read_record(path, COLUMNS)
     time = record["time"]
     stop = time[-1]
     gain = conversion_gain(record, rf_frequency, rf_periods, IF_FREQUENCY, IF_PERIODS, stop)
+    earlier = gain
+    if settling:
+        earlier = conversion_gain(record, rf_frequency, rf_periods, IF_FREQUENCY, IF_PERIODS,
+                                  stop - IF_PERIODS / IF_FREQUENCY)
 
     # LO window
     lo_frequency = rf_frequency - IF_FREQUENCY
@@ -54,6 +65,7 @@ def measure(path, rf_frequency, rf_periods):
 
     return {
         "gain_db":            decibels(gain),
+        "settling_db":        decibels(gain) - decibels(earlier) if settling else math.nan,
         "lo_frequency":       lo_frequency,
         "delta":              np.mean(deltas),
         "both_off":           np.mean(gaps),
@@ -78,15 +90,21 @@ def main():
         sys.exit("mixer_post: SIGNOFF_DIR is not set")
 
     try:
-        high = measure(Path(folder) / "mixer_1430.txt", 1430e6, 143)
-        low = measure(Path(folder) / "mixer_611.txt", 611e6, 61)
+        high = measure(Path(folder) / "mixer_1430.txt", 1430e6, 143, settling=True)
+        low = measure(Path(folder) / "mixer_611.txt", 611e6, 61, settling=True)
     except (RecordError, ValueError) as error:
         sys.exit(f"mixer_post: {error}")
+    for band, result in (("1430", high), ("611", low)):
+        if not abs(result["settling_db"]) < SETTLING_LIMIT:
+            sys.exit(f"mixer_post: gain at {band} MHz moved {result['settling_db']:.4f} dB "
+                     f"between its last two windows")
 
     figures = [
         ("gain_1430_db",            high["gain_db"]),
         ("gain_611_db",             low["gain_db"]),
         ("gain_611_minus_1430_db",  low["gain_db"] - high["gain_db"]),
+        ("gain_1430_settling_db",   high["settling_db"]),
+        ("gain_611_settling_db",    low["settling_db"]),
         ("delta_ps",                high["delta"] * 1e12),
         ("both_off_ps",             high["both_off"] * 1e12),
         ("switching_factor_db",     decibels(switching_factor(high["delta"], high["lo_frequency"]))),

@@ -10,7 +10,7 @@ import numpy as np
 
 from benches import spice
 from benches.make_replay import device_line
-from benches.mixer_post import measure
+from benches.mixer_post import SETTLING_LIMIT, measure
 from benches.record import read_record
 from benches.spectrum import window_samples
 from model import mismatch, mixer
@@ -29,12 +29,14 @@ OFFSET_LIMIT  = 25e-3     # V
 # the 30 transistor samples at ss_cold, written by make datasheet_records
 SAMPLES_RECORD = spice.ROOT / "runs" / "datasheet" / "offset_ss_cold.csv"
 
-# mismatch draws: device name, cell file and instance
+# mismatch draws: device name, cell file, instance and matched copies
 MATCHED = {
-    "sink":          ("cells/laimix_input.sp", "XSKP"),
-    "load":          ("cells/laimix_load.sp",  "XLP"),
-    "follower":      ("cells/laimix_ifbuf.sp", "XFP"),
-    "follower_sink": ("cells/laimix_ifbuf.sp", "XSFP"),
+    "sink":          ("cells/laimix_input.sp", "XSKP", 2),
+    "common_gate":   ("cells/laimix_input.sp", "XCGP", 2),
+    "switch":        ("cells/laimix_quad.sp",  "XM1",  4),
+    "load":          ("cells/laimix_load.sp",  "XLP",  2),
+    "follower":      ("cells/laimix_ifbuf.sp", "XFP",  2),
+    "follower_sink": ("cells/laimix_ifbuf.sp", "XSFP", 2),
 }
 
 # ----------------------------------------------------------------------------
@@ -103,7 +105,7 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol laimix
 {recording}
 save v(rfp) v(rfn) v(ifp) v(ifn) v(c_outp) v(c_outn) v(c_csp) v(c_csn) v(c_gp) v(c_gn)
 + {saves}
-tran 5p 125n 0 10p
+tran 5p 225n 0 10p
 let rfp = v(rfp)
 let rfn = v(rfn)
 let ifp = v(ifp)
@@ -303,12 +305,12 @@ def matching_constants(header):
 def matched_devices(header):
     constants = matching_constants(header)
     devices = {}
-    for name, (path, instance) in MATCHED.items():
+    for name, (path, instance, count) in MATCHED.items():
         model, params = device_line(path, instance)
         size = dict(param.split("=") for param in params)
         if model not in constants:
             raise spice.SimulationError(f"no matching constant for {model}")
-        devices[name] = mismatch.Device(constants[model], float(size["w"]), float(size["l"]))
+        devices[name] = mismatch.Device(constants[model], float(size["w"]), float(size["l"]), count)
     return devices
 
 
@@ -382,7 +384,10 @@ def main():
     # mixing transient
     spice.run("model_mixing", mixing_deck())
     columns = "time rfp rfn ifp ifn ia1 ia2 ib1 ib2 hcgp hcgn ha1 ha2 hb1 hb2 lo".split()
-    mixing = measure(folder / "model_mixing.txt", RF_FREQUENCY, RF_PERIODS)
+    mixing = measure(folder / "model_mixing.txt", RF_FREQUENCY, RF_PERIODS, settling=True)
+    if not abs(mixing["settling_db"]) < SETTLING_LIMIT:
+        raise spice.SimulationError(f"model_mixing: gain moved {mixing['settling_db']:.4f} dB "
+                                    "between its last two windows")
     record = read_record(folder / "model_mixing.txt", columns)
     stop = record["time"][-1]
     v_lo = lo_amplitude(record, stop - 4 / LO_FREQUENCY, stop)
@@ -431,9 +436,11 @@ def main():
         gm_sink=device("xrsp_gm"), g_load=g_load, gm_load=device("xrlp_gm"),
         drop_load=voltages["c_vdd"] - voltages["c_outp"], gm_common_gate=gm_cg, i_ss=i_ss, a_sf=a_sf,
         g_follower=device("xrfp_gm") + device("xrfp_gmbs") + device("xrfp_gds") + device("xrfsp_gds"),
-        gm_follower_sink=device("xrfsp_gm"), g_ds_d=g_ds_d)
+        gm_follower_sink=device("xrfsp_gm"), g_ds_d=g_ds_d, g_ds_sink=device("xrsp_gds"),
+        g_cg_out=g_cg, gm_switch=device("xra1_gm"), g_switch_source=gm_switch)
     draws = mismatch.draw(matched_devices(header), YIELD_SAMPLES, YIELD_SEED)
-    offsets = voltages["c_ifp"] - voltages["c_ifn"] + mismatch.offset_samples(draws, operating)
+    states = mismatch.offset_samples(draws, operating)
+    offsets = voltages["c_ifp"] - voltages["c_ifn"] + mismatch.worse_state(states)
     low, high = mismatch.three_sigma_bounds(offsets)
     predicted_static = abs(tester) * mixer.switching_factor(delta, LO_FREQUENCY)
     gains = np.array([mixer.decibels(gain) for gain in
@@ -445,6 +452,7 @@ def main():
         "direct_error_db":       mixer.decibels(direct) - transistor_db,
         "predicted_error_db":    mixer.decibels(predicted) - transistor_db,
         "transistor_gain_db":    transistor_db,
+        "transistor_settling_db": mixing["settling_db"],
         "direct_gain_db":        mixer.decibels(direct),
         "predicted_gain_db":     mixer.decibels(predicted),
         "gilbert_gain_db":       mixer.decibels(mixer.gilbert_gain(gm_cg, g_ds_d)),
@@ -471,11 +479,13 @@ def main():
         "yield_offset_low_mv":   low * 1e3,
         "yield_offset_high_mv":  high * 1e3,
         "yield_offset_ok":       float(np.mean(np.abs(offsets) <= OFFSET_LIMIT)),
+        "yield_offset_sigma_mv": float(np.std(offsets, ddof=1)) * 1e3,
         "yield_predicted_db":    mixer.decibels(predicted_static),
         "yield_gain_min_db":     float(gains.min()),
         "yield_gain_ok":         float(np.mean(gains >= PREDICTED_MIN)),
         "samples30_offset_low_mv":  sample_low * 1e3,
         "samples30_offset_high_mv": sample_high * 1e3,
+        "samples30_offset_sigma_mv": float(np.std(sample_offsets, ddof=1)) * 1e3,
         "samples30_gain_min_db":    float(sample_gains.min()),
         "samples30_gain_ok":        float(np.mean(sample_gains >= PREDICTED_MIN)),
     }

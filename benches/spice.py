@@ -148,26 +148,52 @@ def pwl_sources(time, waveforms):
     return "\n".join(lines)
 
 
-def run(name, deck):
-    """Run one deck in the run folder; return the values it printed."""
+def start(name, deck):
+    """Write a deck into the run folder and start ngspice on it."""
     _, _, folder = environment()
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(name, process):
+    """Wait for a started run; return the values it printed."""
+    _, _, folder = environment()
+    code = process.wait()
+    log = (folder / f"{name}.log").read_text()
     errors = [line for line in log.splitlines()
               if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
+    if code != 0 or errors:
         raise SimulationError(f"{name}: ngspice failed: "
-                              + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
+                              + ("; ".join(errors[:3]) or f"exit {code}"))
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def run(name, deck):
+    """Run one deck in the run folder; return the values it printed."""
+    return finish(name, start(name, deck))
+
+
+def run_side_by_side(decks):
+    """Run several decks at once, one single-threaded ngspice each; return
+    each one's values by name. Every run is waited for before any failure
+    is raised, so none is left running."""
+    processes = {name: start(name, deck) for name, deck in decks.items()}
+    results, failures = {}, []
+    for name, process in processes.items():
+        try:
+            results[name] = finish(name, process)
+        except SimulationError as error:
+            failures.append(str(error))
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return results
 
 
 def require(values, names, deck):

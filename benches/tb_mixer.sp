@@ -19,7 +19,7 @@
 
 .param frf=1430e6 fif=20e6 arf=2m alo=0.3
 .param flo={frf-fif}
-.param trelease=1n tstart=25n tstop=125n
+.param trelease=1n
 
 * sources
 VTEST test  0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
@@ -46,7 +46,7 @@ foreach band 1430 611
   + @m.xra1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xra2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   + @m.xrb1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrb2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   + @m.xrcp.xm.msky130_fd_pr__nfet_01v8[vdsat] @m.xrcn.xm.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 5p 125n 0 10p
+  tran 5p 225n 0 10p
 
   * records for the gain extraction
   let rfp = v(rfp)
@@ -68,7 +68,7 @@ foreach band 1430 611
   * supply power over the gain window, 1430 MHz run
   if $band = 1430
     let supply = -i(vdd) * v(vdd) * 1000
-    meas tran power_mw avg supply from=25n to=125n
+    meas tran power_mw avg supply from=125n to=225n
   end
 end
 .endc

@@ -17,6 +17,7 @@ class Device(NamedTuple):
     a_vt: float     # V um
     width: float    # um, every finger
     length: float   # um
+    count: int = 2  # matched copies, P side first
 
     @property
     def sigma(self):
@@ -34,24 +35,65 @@ class Operating(NamedTuple):
     g_follower: float        # g_m + g_mb + g_ds of the follower and its sink's g_ds
     gm_follower_sink: float
     g_ds_d: float            # output conductance, load included
+    g_ds_sink: float         # core sink
+    g_cg_out: float          # g_ds of the CG device
+    gm_switch: float         # conducting switch in test mode
+    g_switch_source: float   # its g_m + g_mb + g_ds
+
+
+# switch into OUTP and into OUTN in each LOPOL state, low first, with the
+# tail side that feeds it (0 P, 1 N); switches 1 to 4 are the quad's XM1 to XM4
+TEST_PATHS = (((0, 0), (3, 1)),
+              ((2, 1), (1, 0)))
+
+
+def tail_currents(draws, operating):
+    """Change of the current that each side's tail draws from the core, for
+    each side (sink and CG device) and each switch, in A.
+
+    A sink's draw is taken as a gain in strength, as in the test-mode gain,
+    and acts through its g_m. A higher CG threshold lowers the RF node and so
+    the sink's V_ds. A switch threshold moves its source, the CG drain, which
+    reaches the sink only through the cascode's g_ds."""
+    op = operating
+    rf_node = op.g_ds_sink + op.gm_common_gate
+    side = (op.gm_sink * draws["sink"]
+            - op.g_ds_sink * (op.gm_common_gate - op.g_cg_out) / rf_node * draws["common_gate"])
+    drain_shift = -op.gm_switch / op.g_switch_source * draws["switch"]
+    switch = op.g_ds_sink * op.g_cg_out / rf_node * drain_shift
+    return side, switch
 
 
 def offset_samples(draws, operating):
-    """IF offset, IFP - IFN, of each sample, in V.
+    """IF offset, IFP - IFN, of each sample in V, as (samples, 2) with LOPOL
+    low first.
 
-    draws maps sink, load, follower and follower_sink to arrays of
-    (samples, 2) threshold shifts, P side first."""
+    draws maps sink, common_gate, load, follower and follower_sink to arrays
+    of (samples, 2) threshold shifts, P side first, and switch to (samples, 4).
+    In test mode each core node takes one side's tail current through one
+    switch, and LOPOL swaps the sides, so the tail terms enter the two states
+    with opposite signs."""
     op = operating
+    side, switch = tail_currents(draws, op)
 
-    # core node: sink current and load current at a fixed drop
-    sink_current = op.gm_sink * draws["sink"]
-    load_current = op.gm_load * draws["load"]
-    core = (load_current - sink_current) / op.g_ds_d
+    # a higher PMOS threshold lowers the load current at a fixed drop
+    load_current = -op.gm_load * draws["load"]
 
     # follower: its threshold and its sink current
     follower = -op.a_sf * draws["follower"] - op.gm_follower_sink * draws["follower_sink"] / op.g_follower
-    side = op.a_sf * core + follower
-    return side[:, 0] - side[:, 1]
+
+    states = []
+    for paths in TEST_PATHS:
+        core = np.stack([load_current[:, node] - side[:, tail] - switch[:, index]
+                         for node, (index, tail) in enumerate(paths)], axis=1) / op.g_ds_d
+        output = op.a_sf * core + follower
+        states.append(output[:, 0] - output[:, 1])
+    return np.stack(states, axis=1)
+
+
+def worse_state(offsets):
+    """Per sample, the LOPOL state's offset of the larger magnitude."""
+    return np.where(np.abs(offsets[:, 0]) >= np.abs(offsets[:, 1]), offsets[:, 0], offsets[:, 1])
 
 
 def testmode_gain_samples(draws, operating, nominal_gain):
@@ -74,7 +116,7 @@ def testmode_gain_samples(draws, operating, nominal_gain):
 
 def draw(devices, samples, seed):
     generator = np.random.default_rng(seed)
-    return {name: generator.normal(0.0, device.sigma, size=(samples, 2))
+    return {name: generator.normal(0.0, device.sigma, size=(samples, device.count))
             for name, device in devices.items()}
 
 

@@ -139,11 +139,15 @@ def test_switch_noise_by_hand():
 
 OPERATING = mismatch.Operating(
     gm_sink=10e-3, g_load=1.5e-3, gm_load=2e-3, drop_load=0.45, gm_common_gate=GM_CG, i_ss=1.2e-3,
-    a_sf=1.0, g_follower=12e-3, gm_follower_sink=6e-3, g_ds_d=1.5e-3)
+    a_sf=1.0, g_follower=12e-3, gm_follower_sink=6e-3, g_ds_d=1.5e-3,
+    g_ds_sink=0.1e-3, g_cg_out=1e-3, gm_switch=20e-3, g_switch_source=25e-3)
 
 
 def zero_draws(samples=4):
-    return {name: np.zeros((samples, 2)) for name in ("sink", "load", "follower", "follower_sink")}
+    draws = {name: np.zeros((samples, 2))
+             for name in ("sink", "common_gate", "load", "follower", "follower_sink")}
+    draws["switch"] = np.zeros((samples, 4))
+    return draws
 
 
 def test_offset_of_one_follower_shift():
@@ -152,21 +156,54 @@ def test_offset_of_one_follower_shift():
     assert mismatch.offset_samples(draws, OPERATING) == pytest.approx(-2e-3)
 
 
-def test_offset_of_sink_current_both_orders():
-    # 1 mV on the P sink: 10 uA into 1.5 mS, OUTP falls 6.67 mV
+def test_offset_of_sink_current_swaps_with_lopol():
+    # 1 mV on the P sink: 10 uA into 1.5 mS. LOPOL low feeds OUTP from the
+    # P side, so OUTP falls 6.67 mV; LOPOL high feeds OUTN from it.
     draws = zero_draws()
     draws["sink"][:, 0] = 1e-3
-    assert mismatch.offset_samples(draws, OPERATING) == pytest.approx(-6.667e-3, rel=1e-3)
+    states = mismatch.offset_samples(draws, OPERATING)
+    assert states[:, 0] == pytest.approx(-6.667e-3, rel=1e-3)
+    assert states[:, 1] == pytest.approx(6.667e-3, rel=1e-3)
     draws = zero_draws()
     draws["sink"][:, 1] = 1e-3
-    assert mismatch.offset_samples(draws, OPERATING) == pytest.approx(6.667e-3, rel=1e-3)
+    assert mismatch.offset_samples(draws, OPERATING)[:, 0] == pytest.approx(6.667e-3, rel=1e-3)
+
+
+def test_offset_of_common_gate_threshold():
+    # 1 mV on the P CG device lowers the RF node by gm_c / (g_s + gm_c + g_cg)
+    # of it, and the sink's g_ds turns that into current
+    draws = zero_draws(1)
+    draws["common_gate"][:, 0] = 1e-3
+    gm_c = GM_CG - 1e-3
+    current = -0.1e-3 * gm_c / (0.1e-3 + GM_CG) * 1e-3
+    states = mismatch.offset_samples(draws, OPERATING)
+    assert states[0, 0] == pytest.approx(-current / 1.5e-3)
+    assert states[0, 1] == pytest.approx(current / 1.5e-3)
+
+
+def test_offset_of_switch_threshold_follows_its_state():
+    # switch 3 (XM3, OUTP from CSN) conducts only with LOPOL high
+    draws = zero_draws(1)
+    draws["switch"][:, 2] = 1e-3
+    states = mismatch.offset_samples(draws, OPERATING)
+    assert states[0, 0] == 0
+    drain = -20e-3 / 25e-3 * 1e-3
+    current = 0.1e-3 * 1e-3 / (0.1e-3 + GM_CG) * drain
+    assert states[0, 1] == pytest.approx(-current / 1.5e-3)
+
+
+def test_worse_state_keeps_sign():
+    states = np.array([[1e-3, -3e-3], [2e-3, 1e-3]])
+    assert list(mismatch.worse_state(states)) == [-3e-3, 2e-3]
 
 
 def test_offset_sigma_of_followers_alone():
-    devices = {"sink": mismatch.Device(0.0, 1.0, 1.0), "load": mismatch.Device(0.0, 1.0, 1.0),
+    devices = {"sink": mismatch.Device(0.0, 1.0, 1.0), "common_gate": mismatch.Device(0.0, 1.0, 1.0),
+               "switch": mismatch.Device(0.0, 1.0, 1.0, 4), "load": mismatch.Device(0.0, 1.0, 1.0),
                "follower": mismatch.Device(5e-3, 25.0, 1.0), "follower_sink": mismatch.Device(0.0, 1.0, 1.0)}
     draws = mismatch.draw(devices, 20000, seed=7)
-    offsets = mismatch.offset_samples(draws, OPERATING)
+    assert draws["switch"].shape == (20000, 4)
+    offsets = mismatch.offset_samples(draws, OPERATING)[:, 0]
     # 5 mV um over 5 um: 1 mV a device, sqrt(2) mV for the pair
     assert np.std(offsets) == pytest.approx(math.sqrt(2) * 1e-3, rel=0.03)
     low, high = mismatch.three_sigma_bounds(offsets)

@@ -78,13 +78,15 @@ EDGE = 50e-12
 PAIR_CURRENT = 0.6e-3
 
 
-def mixer_file(path, rf_frequency, gain, seed):
+def mixer_file(path, rf_frequency, gain, seed, drift=0.0):
+    """A record as long as the mixer bench's, 225 ns; with drift the IF
+    amplitude grows by that fraction over the run, as if VBL were still moving."""
     rng = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 8e-12, 30000))))
-    time = time[time <= 110e-9]
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 8e-12, 60000))))
+    time = time[time <= 225e-9]
 
     rf = 10e-3 * np.cos(2 * np.pi * rf_frequency * time)
-    output = gain * 10e-3 * np.cos(2 * np.pi * 20e6 * time + 0.4)
+    output = gain * (1 + drift * time / time[-1]) * 10e-3 * np.cos(2 * np.pi * 20e6 * time + 0.4)
 
     # complementary trapezoids, so the pair current is constant
     lo_frequency = rf_frequency - 20e6
@@ -121,13 +123,25 @@ def test_mixer_post_end_to_end(tmp_path):
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert len(figures) == 12
+    assert len(figures) == 14
     assert figures["gain_1430_db"] == pytest.approx(20 * np.log10(4.0), abs=0.02)
+    assert figures["gain_1430_settling_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_611_settling_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["gain_611_minus_1430_db"] == pytest.approx(20 * np.log10(3.0 / 4.0), abs=0.02)
     assert figures["delta_ps"] == pytest.approx(0.8 * EDGE * 1e12, abs=1.0)
     assert figures["both_off_ps"] == pytest.approx(0.0, abs=1.0)
     assert figures["headroom_cg_mv"] == pytest.approx(120.0, abs=0.5)
     assert figures["headroom_switch_611_mv"] == pytest.approx(180.0, abs=0.5)
+
+
+def test_mixer_post_refuses_unsettled_gain(tmp_path):
+    # 4 % over 225 ns is about 0.15 dB between the last two 100 ns windows
+    mixer_file(tmp_path / "mixer_1430.txt", 1430e6, 4.0, seed=5, drift=0.04)
+    mixer_file(tmp_path / "mixer_611.txt", 611e6, 3.0, seed=6)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "1430 MHz moved" in result.stderr
 
 
 def test_mixer_post_missing_file(tmp_path):

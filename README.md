@@ -228,7 +228,6 @@ and met, the stretch rows included.
 - runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
 - runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
-- runs/iip3_attempts.md: the IIP3 analysis and its three attempts.
 - runs/signoff: every figure and row of the sign-off run that the datasheet quotes.
 - runs/iip3_attempts.md: where the IM3 comes from, and the three recorded attempts on the IIP3 row.
 - runs/datasheet: gain and S11 against frequency per corner and the IF offset samples, each record headed by its commit, corner and netlists.
