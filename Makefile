@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings replay_record iip3 datasheet_records signoff_record results_table
+.PHONY: setup typical corners crossings replay_record iip3 compression datasheet_records signoff_record results_table
 .PHONY: fault_record plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
@@ -75,6 +75,21 @@ iip3: setup
 	grep '^twotone tt: ' build/iip3.log | tr ',' '\n'
 	python3 -m benches.iip3 --write build/iip3
 
+# input 1 dB compression at 1.43 GHz on transistors, outside CI
+COMPRESSION_LEVELS := -40,-30,-26,-23,-20,-17,-14,-11,-8,-5
+COMPRESSION_RUN    := signoff sim crossings/laimix_compression.toml compression \
+                      --corner $(subst $(space),$(comma),$(CORNERS)) --at pin=$(COMPRESSION_LEVELS) -j 4 --out build/compression
+
+compression: layout runs/compression.md
+
+runs/compression.md: crossings/laimix_compression.toml cells/*.sp layout/*.tcl benches/tb_compression.sp \
+                     benches/compression_post.py benches/compression_record.py
+	@mkdir -p runs build
+	$(COMPRESSION_RUN) > build/compression.log 2>&1 || { tail -5 build/compression.log; exit 1; }
+	@$(call has_cells,build/compression)
+	python3 benches/compression_record.py build/compression $@ \
+	  "$(call netlists,build/compression)" "$(COMPRESSION_RUN)"
+
 # datasheet records, outside CI; each run's log is kept only when it passed
 DATASHEET         := crossings/laimix_datasheet.toml
 DATASHEET_SOURCES := cells/*.sp layout/*.tcl benches/*.sp $(filter-out benches/datasheet_records.py,$(wildcard benches/*.py))
@@ -131,15 +146,32 @@ fault_record: layout
 plots: setup
 	python3 -m doc.plot_datasheet
 
-# unit tests, then the whole sign-off run and the drawn core's own
+# every sign-off configuration: the whole mixer and each drawn block's own
+BLOCK_CONFIGS := signoff/laimix_core.toml signoff/laimix_replica.toml \
+                 signoff/laimix_lobuf.toml signoff/laimix_ifbuf.toml
+TIMED         := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
+
+# The whole mixer runs on six cores while the four block configurations run
+# one after another on the other two, so that the machine stays full. Each
+# run's log is printed whole when it ends, with its time line.
 test: setup layout
 	python3 -m pytest -q
-	signoff run $(CONFIG)
-	signoff run signoff/laimix_core.toml
+	@mkdir -p build/ci
+	@rm -f build/ci/*.log
+	@( $(TIMED) signoff run -j 6 $(CONFIG) > build/ci/laimix.log 2>&1; echo $$? > build/ci/laimix.rc ) & \
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  log=build/ci/$$(basename $$config .toml).log; \
+	  $(TIMED) signoff run -j 2 $$config > $$log 2>&1 || status=1; \
+	  echo "== signoff run $$config"; cat $$log; \
+	done; \
+	wait; \
+	echo "== signoff run $(CONFIG)"; cat build/ci/laimix.log; \
+	[ "$$(cat build/ci/laimix.rc)" = 0 ] || status=1; \
+	exit $$status
 
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/laimix_core.toml
+	@for config in $(CONFIG) $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 
 # replay devices follow the cell files
 replay:
@@ -162,6 +194,6 @@ layout_%: layout/%.tcl
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 
-# PNG of the drawn core for the datasheet
+# PNG of the four drawn blocks for the datasheet
 layout_plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/laimix_core/laimix_core.gds doc/laimix_core.png
+	$(PYTHON_EXE) doc/plot_layout.py doc/laimix_blocks.png

@@ -92,13 +92,27 @@ def commit():
     return head, "dirty" if changes else "clean"
 
 
+BLOCKS = ("laimix_core", "laimix_replica", "laimix_lobuf", "laimix_ifbuf")
+
+
+def extraction(names):
+    """Which blocks a run simulated extracted, in a few words."""
+    text = "; ".join(names)
+    drawn = [block for block in BLOCKS if f"{block}, extracted by Magic" in text]
+    if len(drawn) == len(BLOCKS):
+        return "four extracted blocks"
+    if drawn:
+        return "extracted " + " and ".join(block.removeprefix("laimix_") for block in drawn)
+    return "schematic"
+
+
 def header(corner, names, command, notes=()):
     head, state = commit()
-    core = "extracted core" if "laimix_core, extracted by Magic" in names else "schematic core"
+    core = extraction(names)
     lines = ["Written by make datasheet_records (benches/datasheet_records.py), a generated file.",
              f"Commit {head}, tree {state} outside {RECORDS}.",
              f"Corner {corner}.",
-             f"Core netlist: {core}.",
+             f"Netlist: {core}.",
              f"Netlists: {'; '.join(names)}.",
              f"Run: {command}.",
              *notes]

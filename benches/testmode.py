@@ -113,7 +113,15 @@ def replay_commutation(nets):
     deck = spice.replay_preamble("* laimix test mode: quad replay on the LO transient")
     sources = spice.pwl_sources(record["time"], {net: record[net] for net in nets})
     deck += REPLAY.format(recording=spice.RECORDING, sources=sources, stop=LO_STOP)
-    spice.run("testmode_replay", deck)
+    try:
+        spice.run("testmode_replay", deck)
+    except spice.SimulationError:
+        # A replay that stops on a too-small time step with the trapezoidal
+        # rule is run once more with Gear integration, and the log says so.
+        if "Timestep too small" not in (folder / "testmode_replay.log").read_text():
+            raise
+        print("testmode_replay: time step too small, rerun with Gear integration")
+        spice.run("testmode_replay_gear", deck.replace(".control", ".option method=gear\n.control", 1))
     return read_record(folder / "testmode_lo.txt", ["time", "ia1", "ia2", "ib1", "ib2"])
 
 

@@ -19,9 +19,8 @@ IF stage. A static test mode holds the quad in either state so that a
 production tester can check the gain with a 20 MHz tone and no LO.
 
 Every block is built from the PDK's transistors, resistors and capacitors.
-The core (common-gate pair, sinks, quad and loads) is drawn and extracted,
-and the replica bias, LO buffer and IF buffer are simulated on the
-schematic with estimated wire loads.
+All four blocks (core, replica bias, LO buffer and IF buffer) are drawn and
+extracted, and only the wires between them are estimated.
 
 2. Ports
 --------
@@ -288,11 +287,43 @@ the first cut's bias and were not run again after that change.
 10. Layout
 ----------
 
-The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
-generators and measures 109.6 by 44.2 um. The sinks share one diffusion with
-alternating drains, the CG pair is twelve 8-finger units in ABBA order, the
-quad is two rows with each gate phase on a diagonal, and the loads share one
-diffusion in an n-well. Every row ends in a dummy. signoff/laimix_core.toml
-judges DRC, LVS and the extraction.
+Each block is drawn in Magic by its own script (layout/NAME.tcl) from the
+PDK's device generators. The blocks measure as given in the following table.
 
-.. image:: laimix_core.png
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 14
+
+   * - Block
+     - Size
+     - Area
+   * - laimix_core
+     - 109.9 by 44.1 um
+     - 4848 um2
+   * - laimix_replica
+     - 122.1 by 53.9 um
+     - 6576 um2
+   * - laimix_lobuf
+     - 99.9 by 23.8 um
+     - 2380 um2
+   * - laimix_ifbuf
+     - 72.7 by 32.4 um
+     - 2354 um2
+
+In the core the sinks share one diffusion with alternating drains, the CG
+pair is twelve 8-finger units in ABBA order, the quad is two rows with each
+gate phase on a diagonal, and the loads share one diffusion in an n-well. In
+the replica bias the OTA pair and its mirror are ABBA rows, the unit sinks
+lie in one row about the IREF diode, and the reference resistor lies beside
+the replica load in the same orientation. The LO buffer's two phases are one
+cell placed twice, mirrored about the centre line, so GP and GN leave at the
+same height and length. The IF buffer's followers are ABBA pairs on one
+diffusion, with their sinks interleaved on another. Every matched row ends in
+a dummy. Each block's configuration (signoff/NAME.toml) judges DRC, LVS and
+the extraction and runs one bench on that block extracted.
+
+.. image:: laimix_blocks.png
+
+The picture shows the core (top left), the replica bias (top right), the LO
+buffer (bottom left) and the IF buffer (bottom right) at one scale, drawn by
+doc/plot_layout.py (``make layout_plot``).

@@ -266,3 +266,67 @@ of the failing cases are those of the reviews, on the first-cut schematic.
        short window at the 611 MHz band's LO, and a net not settled in it
        voids the run.
      - startup bench run time, recorded in the README with the CI wall time.
+
+4. Review of the built specification
+------------------------------------
+
+The built specification was reviewed with the core drawn and extracted. The
+findings and what covers each are listed in the following table; the failing
+cases are those of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - minor
+     - The mixer and model benches read gain from 25 ns after TEST was
+       released, while VBL settles with a time constant near 100 ns, so their
+       gains could read about 0.1 dB high.
+     - The mixer deck runs to 225 ns and the gain is read over the last two
+       IF periods (125 to 225 ns). The gain over the two periods before
+       (25 to 125 ns) is read too, and a run whose two windows differ by
+       0.05 dB or more is void (benches/mixer_post.py). The model is judged
+       on the settled figure.
+     - mixer bench figures gain_1430_settling_db and gain_611_settling_db,
+       model bench figure transistor_settling_db, at every corner of CI;
+       tests/test_record.py plants a drifting record, which is refused.
+   * - R24
+     - minor
+     - runs/crossings and runs/replay_independence.md were made before the
+       reference drop moved to 0.42 V.
+     - Both rerun on the final circuits with all four blocks drawn and
+       extracted.
+     - make crossings, make replay_record; each record names its netlists.
+   * - R25
+     - minor
+     - The model's yield estimate read the IF offset about 30 % narrower than
+       the 30 transistor samples: it modelled sinks, loads and followers only.
+     - The common-gate devices and the switches are added with sensitivities
+       from the operating point, and the estimate takes the worse of the two
+       LOPOL states, as the samples do. The replica's OTA and the sinks'
+       mirror move both sides together and are named as common-mode in the
+       datasheet.
+     - model bench figures yield_offset_sigma_mv and
+       samples30_offset_sigma_mv, printed side by side at every corner.
+   * - R26
+     - serious
+     - CI on a clean clone took 33.6 minutes on 8 cores with the core alone
+       extracted; the start-up bench's three runs took about 25 minutes each.
+     - The start-up bench is a command bench that runs its four segments
+       (ramp with the LO absent, ramp with the LO present, LO removed, LO
+       restored) side by side, one thread each, and prints the worst beside
+       each segment's figure. .ci/run prints its CPU time.
+     - .ci/run's time line; README section 5 gives the core-minutes and wall
+       time of each configuration from one named run.
+   * - R27
+     - minor
+     - cells/laimix_load.sp explained its size by a 0.45 V drop, and the
+       README listed runs/iip3_attempts.md twice.
+     - Corrected.
+     - Reading of cells/laimix_load.sp and README section 7.

@@ -93,7 +93,7 @@ phase were out of scope and the run failed at ff_hot. The margins are now
 carried as control variables.
 
 10. Test-mode IF path pole below 200 MHz at a hot crossing
------------------------------------------------------------
+----------------------------------------------------------
 
 On the extracted core the test-mode IF path, from the RF nodes to the IF
 pins, read its -3 dB point at 203 MHz at ff_hot and 199 MHz at ss_hot_reslow
@@ -181,3 +181,60 @@ schematic). The second was kept. It costs 0.7 to 1.6 dB of gain over the
 corners and leaves every other row met (mixer, s11, testmode, oppoint,
 lorange, model, loops and startup benches on the extracted core). The
 attempts and their rows are in runs/iip3_attempts.md.
+
+16. Metal1 minimum area on the LO buffer's far gate contacts
+------------------------------------------------------------
+
+The first draw of laimix_lobuf failed DRC on metal1 minimum area (m1.6).
+Multi-finger devices with 0.15 um fingers take their gate contacts at
+alternate ends, and the far-side contacts, which the routing leaves alone,
+kept the generator's small metal1 pad. Each of those pads is now grown to
+0.29 by 0.33 um, and short fingers also get a poly bar across their near
+contacts so that every finger is driven from the routed side
+(layout/laimix_lobuf.tcl, "far-side gate contacts").
+
+17. Poly spacing and metal1 area in the IF buffer's first draw
+--------------------------------------------------------------
+
+The first draw of laimix_ifbuf failed DRC in three places: the poly bars
+that join the PMOS transmission-gate fingers sat 25 nm inside poly spacing
+(the bars were moved out), the followers' unused gate-contact pads were under
+the metal1 minimum area (lengthened, as in failure 16), and the TEST
+inverter's two gate contacts, facing each other across the centre line, left
+their poly heads 0.175 um apart, less than poly spacing. The two gates are
+one net, TEST, so a poly strip now joins them.
+
+18. Replica wire loads with no drawn counterpart
+------------------------------------------------
+
+cells/laimix_replica.sp carried capacitors that estimated the block's own
+wiring. With the block drawn, LVS counted them as devices the layout lacks,
+and on the extracted block they would have added to the wiring that
+extraction already gives. They were removed; the wires between blocks stay
+estimated in cells/laimix.sp.
+
+19. Circuit faults missed once their blocks were drawn
+------------------------------------------------------
+
+With all four blocks given layout keys, neither circuit fault of
+signoff/laimix.toml failed its row: swapped_mux_select left testmode_yield
+met and replica_quarter_load left headroom met. Both patches changed only the
+schematics of the LO buffer and the replica bias, while every bench now
+simulated those blocks extracted from their layout. Each patch now makes the
+same slip in the layout script as well (the TEST and TESTB lines cross over
+on metal4 before the XN phase; the replica load gets two more fingers and
+the reference resistor moves over by their width), and each fault entry
+redraws its block. Both faulted layouts are DRC-clean and match their
+faulted schematics in LVS, so each stays a slip that a designer could make.
+
+20. Test-mode replay stopped at a crossing corner
+-------------------------------------------------
+
+At the crossing ff_hot_lowv, mismatch sample 4 of the testmode bench failed
+with every block extracted: the replay deck, which drives bare switches with
+the recorded quad nets, stopped 2.6 ns into its transient on a time step too
+small at the source that drives the replica's mirror net. The recorded
+waveform there is smooth, and the same deck with Gear integration runs to the
+end. benches/testmode.py now reruns a replay that stops on a too-small time
+step once with Gear integration, and prints a line that says so in the run's
+log. Every other failure still voids the run.

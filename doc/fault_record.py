@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from doc.signoff_record import commit
 
@@ -52,23 +53,27 @@ def bench_figures(root, bench, corner):
 def main():
     shutil.rmtree(COPY, ignore_errors=True)
     shutil.copytree(ROOT, COPY, ignore=shutil.ignore_patterns(".git", "build"))
-    shutil.copytree(ROOT / "build" / "layout", COPY / "build" / "layout")
     run(["patch", "-p1", "-i", PATCH], COPY)
+    # the patch moves the drawn replica too, so the copy draws its own blocks
+    run(["make", "--no-print-directory", "layout"], COPY)
+
+    # each run is one ngspice thread, so the runs go side by side
+    roots = (("design", ROOT), ("fault", COPY))
+    keys = sorted({(label, bench, corner) for bench, corner, _ in RUNS for label, _ in roots})
+    with ThreadPoolExecutor(max_workers=len(keys)) as pool:
+        futures = {key: pool.submit(bench_figures, dict(roots)[key[0]], key[1], key[2]) for key in keys}
+        cache = {key: future.result() for key, future in futures.items()}
 
     table = []
-    cache = {}
     for bench, corner, name in RUNS:
-        for label, root in (("design", ROOT), ("fault", COPY)):
-            if (label, bench, corner) not in cache:
-                cache[(label, bench, corner)] = bench_figures(root, bench, corner)
         values = [cache[(label, bench, corner)].get(name) for label in ("design", "fault")]
         if None in values:
             raise SystemExit(f"fault_record: {bench} printed no {name} at {corner}")
         table.append((bench, corner, name, *values))
 
     lines = ["The replica fault's effect on the model is given in the following table, from",
-             f"``make fault_record`` at commit {commit()} (extracted core, other blocks on the",
-             "schematic, no mismatch). The design column runs the project as it is, the",
+             f"``make fault_record`` at commit {commit()} (all four blocks drawn and",
+             "extracted, no mismatch). The design column runs the project as it is, the",
              f"fault column a copy with {PATCH} applied. This text is written by",
              "doc/fault_record.py.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 12 12 24 14 14", "",

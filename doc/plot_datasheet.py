@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from benches.datasheet_records import extraction
+
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 CROSSING = ROOT / "runs" / "crossings"
 RECORDS  = ROOT / "runs" / "datasheet"
@@ -30,7 +32,7 @@ def signoff_figures():
         if row["run"] == "laimix":
             table[(row["bench"], row["corner"], row["figure"])] = float(row["value"])
     commit = header_value(comments, "Commit:", path).split()[0]
-    core = "extracted core" if "laimix_core, extracted by Magic" in netlists else "schematic"
+    core = extraction(netlists.split("; "))
     return table, f"{core}, run at {commit}"
 
 
@@ -149,7 +151,7 @@ def corner_records(prefix, names):
         comments, rows = read_csv_record(path)
         if header_value(comments, "Corner", path) != corner:
             raise ValueError(f"{path}: record of another corner")
-        cores.add(header_value(comments, "Core netlist:", path))
+        cores.add(header_value(comments, "Netlist:", path))
         records[corner] = [column(rows, name, path) for name in names]
     if len(cores) != 1:
         raise ValueError(f"{prefix} records mix netlists: {', '.join(sorted(cores))}")
@@ -198,7 +200,7 @@ def plot_offset_samples(path):
     name = "offset_ss_cold.csv"
     comments, rows = read_csv_record(name)
     corner = header_value(comments, "Corner", name)
-    core = header_value(comments, "Core netlist:", name)
+    core = header_value(comments, "Netlist:", name)
     sample = column(rows, "sample", name)
     offset = column(rows, "offset_worst_mv", name)
     mean, sigma = offset.mean(), offset.std(ddof=1)

@@ -121,7 +121,7 @@ def test_gain_record_known_answer(tmp_path):
 
     comments, rows = read_written(target)
     assert "# Corner tt." in comments
-    assert "# Core netlist: extracted core." in comments
+    assert "# Netlist: extracted core." in comments
     assert any(line.startswith("# Commit ") for line in comments)
     assert [int(row["rf_mhz"]) for row in rows] == frequencies()
     assert [float(row["gain_db"]) for row in rows] == [10 + index * 0.5 for index in range(len(rows))]
@@ -132,7 +132,7 @@ def test_gain_record_schematic_core(tmp_path):
     (run / "cells.spice").write_text(CELLS.replace(", extracted by Magic", ""))
     target = tmp_path / "gain_tt.csv"
     datasheet_records.gain_record(tmp_path, "tt", target)
-    assert "# Core netlist: schematic core." in read_written(target)[0]
+    assert "# Netlist: schematic." in read_written(target)[0]
 
 
 @pytest.mark.parametrize("drop, garble, text", [
@@ -220,3 +220,11 @@ def test_s11_record_refuses_missing_sweep(tmp_path):
     (run / "s11sweep_1_2.txt").unlink()
     with pytest.raises(RecordError):
         datasheet_records.s11_record(tmp_path, "tt", tmp_path / "s11_tt.csv")
+
+
+def test_extraction_names_every_drawn_block():
+    names = [f"{block}, extracted by Magic" for block in datasheet_records.BLOCKS]
+    assert datasheet_records.extraction(names) == "four extracted blocks"
+    assert datasheet_records.extraction([names[0], "laimix_replica"]) == "extracted core"
+    assert datasheet_records.extraction(["laimix_core", "laimix_lobuf, extracted by Magic"]) == "extracted lobuf"
+    assert datasheet_records.extraction(["laimix_core"]) == "schematic"

@@ -131,44 +131,61 @@ analysis and the three attempts are in runs/iip3_attempts.md.
 
 ## 4. Layout
 
-The core is drawn in Magic by layout/laimix_core.tcl from the PDK's device
-generators, and `make layout` writes build/layout/NAME/NAME.mag and .gds for each drawn block.
-It measures 109.6 by 44.2 um (4848 um2). The rows are arranged as in the
-following table.
+Each block is drawn in Magic by its own script, layout/NAME.tcl, from the
+PDK's device generators, and `make layout` writes build/layout/NAME/NAME.mag
+and .gds for all four. The drawing procedures that the scripts share are in
+layout/lib/draw.tcl. The blocks measure as given in the following table
+(bounding boxes of the GDS).
 
-| Row | Arrangement |
-|---|---|
-| Sinks | XSKP and XSKN in one 48-finger diffusion, drains alternating, 24 fingers each about one centre |
-| Common-gate pair | twelve 8-finger units in ABBA order, one diffusion each |
-| Quad | two 32-finger rows sharing CSP and CSN, XM1 and XM4 (GP) on one diagonal, XM2 and XM3 (GN) on the other |
-| Loads | XLP and XLN in one 32-finger diffusion in an n-well, drains alternating |
+| Block | Size | Area |
+|---|---|---|
+| laimix_core | 109.9 by 44.1 um | 4848 um2 |
+| laimix_replica | 122.1 by 53.9 um | 6576 um2 |
+| laimix_lobuf | 99.9 by 23.8 um | 2380 um2 |
+| laimix_ifbuf | 72.7 by 32.4 um | 2354 um2 |
 
-Every row ends in a one-finger dummy on its own diffusion with all terminals
-on VSS (VDD for the loads), so LVS drops it. GP and GN cross between the quad
-rows on metal3 as mirror images. signoff/laimix_core.toml judges DRC, LVS and
-the extraction, and runs the s11 bench on the extracted core. Its layout fault
-(tests/faults/quad_dummy_on_gp.patch) ties a quad dummy's gate to GP and is
-caught by LVS. The extraction carries 723 fF of wiring capacitance
-(`signoff run signoff/laimix_core.toml -v` on the same layout), of which the
-signal nets are given in the following table.
+The devices that must match are arranged as in the following table.
 
-| Net pair | Wiring capacitance |
-|---|---|
-| OUTP, OUTN | 81.1, 78.7 fF |
-| RFP, RFN | 114, 117 fF |
-| CSP, CSN | 104, 104 fF |
-| GP, GN | 15.6, 15.6 fF |
+| Block | Group | Arrangement |
+|---|---|---|
+| laimix_core | sinks | XSKP and XSKN in one 48-finger diffusion, drains alternating, 24 fingers each about one centre |
+| laimix_core | common-gate pair | twelve 8-finger units in ABBA order, one diffusion each |
+| laimix_core | quad | two 32-finger rows sharing CSP and CSN, XM1 and XM4 (GP) on one diagonal, XM2 and XM3 (GN) on the other |
+| laimix_core | loads | XLP and XLN in one 32-finger diffusion in an n-well, drains alternating |
+| laimix_replica | OTA input pair, mirror | one diffusion each, ABBA about one centre, dummies at both ends |
+| laimix_replica | unit sinks | one row of 7.5 / 1.8 um units about the IREF diode, dummies at both ends |
+| laimix_replica | reference resistor, replica load | side by side in the same orientation |
+| laimix_lobuf | the two LO phases | one cell placed twice, mirrored about the centre line, GP and GN leaving on metal3 at the same height and length |
+| laimix_ifbuf | followers | XFP and XFN in one 16-finger diffusion, pairs of fingers in ABBAABBA order, dummies at both ends |
+| laimix_ifbuf | follower sinks | XSFP and XSFN in one diffusion, drains alternating, dummies at both ends; the transmission gates mirrored |
 
-![Drawn core](doc/laimix_core.png)
+Every matched row ends in a dummy on its own diffusion with all terminals on
+one rail, so LVS drops it. The LO buffer's gates have no dummies, because
+the two phases match by being one drawn cell. In the core, GP and GN cross between the quad rows on
+metal3 as mirror images. Each block has its own configuration of kind analog
+(signoff/laimix_core.toml, laimix_replica.toml, laimix_lobuf.toml and
+laimix_ifbuf.toml), which judges DRC, LVS and the extraction and runs one
+bench with that block extracted: s11 for the core, loops for the replica,
+mixer for the LO buffer and testmode for the IF buffer. The core's layout
+fault (tests/faults/quad_dummy_on_gp.patch) ties a quad dummy's gate to GP
+and is caught by LVS. signoff/laimix.toml gives all four blocks their layout
+keys, so every row there runs on the four extracted blocks, and only the
+wires between blocks stay estimated (cells/laimix.sp).
 
-The picture is made by doc/plot_layout.py (`make layout_plot`).
+![The four drawn blocks](doc/laimix_blocks.png)
+
+The picture is made by doc/plot_layout.py (`make layout_plot`) from the four
+GDS files. It shows the core (top left), the replica bias (top right), the
+LO buffer (bottom left) and the IF buffer (bottom right) at one scale. The
+spacing between them is the picture's own, because the top level is not
+drawn.
 
 ## 5. Use
 
-The first command draws the core and runs the mixer bench at typical, and the
-second draws the core, runs the unit tests and both sign-off configurations.
-Both install the Python packages that the project imports (numpy, scipy,
-matplotlib, pytest) when they are missing.
+The first command draws the four blocks and runs the mixer bench at typical,
+and the second draws them, runs the unit tests and every sign-off
+configuration. Both install the Python packages that the project imports
+(numpy, scipy, matplotlib, pytest) when they are missing.
 
 ```
 make typical
@@ -177,42 +194,37 @@ make test
 
 `signoff`, the project's sign-off command, is a tool that the project needs.
 It is installed on the machine image and is not part of this repository. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The drawn core
-(`signoff run signoff/laimix_core.toml`) ends SIGNOFF PASS. While design work
-remains, `signoff run signoff/laimix.toml` ends SIGNOFF OPEN, with every
-failing item listed in signoff/pending (`make pending`).
+last line is the verdict, and only SIGNOFF PASS is signed off. The
+configurations are signoff/laimix.toml (every row of the specification, on
+the four extracted blocks) and one for each drawn block
+(signoff/laimix_core.toml, laimix_replica.toml, laimix_lobuf.toml and
+laimix_ifbuf.toml). Items that are not met stand in signoff/pending
+(`make pending`), and a configuration with any of them ends SIGNOFF OPEN.
 
-Other targets: `make layout` draws the core, `make corners` runs every bench
-at every locked corner, `make crossings` runs the crossing corners of
-crossings/laimix_crossings.toml outside CI, `make replay_record` reruns the
-IF offset samples with and without the replay deck (runs/replay_independence.md),
-`make datasheet_records` runs the gain and S11 sweeps of
-crossings/laimix_datasheet.toml at the three locked corners and the 30 IF
-offset samples at ss_cold, and writes their CSV records to runs/datasheet,
-`make replay` rewrites benches/replay.sp from the cells (a generated file),
-`make iip3` runs the two-tone bench at tt on the schematic and rewrites
-runs/iip3.md (a generated file, which the iip3 bench reads and refuses once
-a cell, the deck or the measurement code has changed),
+Other targets: `make layout` draws the four blocks, `make corners` runs
+every bench at every locked corner, `make crossings` runs the crossing
+corners of crossings/laimix_crossings.toml outside CI, `make replay_record`
+reruns the IF offset samples with and without the replay deck
+(runs/replay_independence.md), `make compression` runs the input 1 dB
+compression sweep at 1.43 GHz at the three locked corners
+(runs/compression.md), `make datasheet_records` runs the gain and S11
+sweeps of crossings/laimix_datasheet.toml at the three locked corners and
+the 30 IF offset samples at ss_cold, and writes their CSV records to
+runs/datasheet, `make replay` rewrites benches/replay.sp from the cells (a
+generated file), `make iip3` runs the two-tone bench at tt on the schematic
+and rewrites runs/iip3.md (a generated file, which the iip3 bench reads and
+refuses once a cell, the deck or the measurement code has changed),
 `make signoff_record` keeps the figures of the last sign-off run in
 runs/signoff, `make results_table` rewrites the results tables from them,
 `make fault_record` runs the model with the replica fault planted in a copy
 (doc/fault_model.rst), and `make plots` and `make layout_plot` redraw the
 datasheet pictures.
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. Its
-wall times on this machine (8 cores) are given in the following table.
-
-| Run | Core netlist | Wall time |
-|---|---|---|
-| .ci/run, clean clone, empty HOME, commit 563cd4d | extracted | 16 min 28 s |
-| signoff run signoff/laimix.toml in that run | extracted | 16 min 17 s (spec 901 s, faults 76 s) |
-| signoff run signoff/laimix.toml, commit c8bcb6a (same circuits), layout key removed in a scratch copy | schematic | 5 min 58 s |
-| signoff run signoff/laimix.toml, commit 7cf72f7 with the model bench, in the working checkout | extracted | spec 1224 s, faults 158 s |
-
-The start-up bench is the longest. A corner takes about 15 minutes on the
-extracted core (14 min 49 s at ss_cold and 15 min 28 s at ff_hot, one
-`signoff sim` each on one core at commit 553fe07) and 4.0 to 4.5 minutes on
-the schematic.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. There
+signoff/laimix.toml runs on six cores while the four block configurations
+run one after another on the other two, and each prints its wall and CPU
+time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
+of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
 
 ## 6. Open items
 

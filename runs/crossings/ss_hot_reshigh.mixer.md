@@ -1,29 +1,31 @@
 # Crossing ss_hot_reshigh, bench mixer
 
-Written by make crossings. Netlists: laimix_core, extracted by Magic; laimix_replica; laimix_lobuf; laimix_ifbuf.
+Written by make crossings. Netlists: laimix_core, extracted by Magic; laimix_replica, extracted by Magic; laimix_lobuf, extracted by Magic; laimix_ifbuf, extracted by Magic.
 In the sampled benches (oppoint, testmode) the replay figures (headroom, V_dsat,
 delta, switching factor) come from replay devices in a companion deck, which
 carry their own mismatch draws.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF | at least 10 | 18.05 | dB | ss_hot_reshigh | 18.05 | 18.05 | met on the schematic |
-| Conversion gain, 1.43 GHz RF, 20 MHz IF, every corner (extracted core) | at least 10 | 18.05 | dB | ss_hot_reshigh | 18.05 | 18.05 | met on the schematic |
-| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF (extracted core) | at least -3, at most 3 | 1.0454 | dB | ss_hot_reshigh | 1.0454 | 1.0454 | met on the schematic |
-| Supply power while mixing at 1.43 GHz | at most 28 | 10.21 | mW | ss_hot_reshigh | 10.21 | 10.21 | met on the schematic |
+| Whole mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF | at least 10 | 16.851 | dB | ss_hot_reshigh | 16.851 | 16.851 | met |
+| Conversion gain, 1.43 GHz RF, 20 MHz IF, every corner (extracted core) | at least 10 | 16.851 | dB | ss_hot_reshigh | 16.851 | 16.851 | met |
+| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF (extracted core) | at least -3, at most 3 | 1.0499 | dB | ss_hot_reshigh | 1.0499 | 1.0499 | met |
+| Supply power while mixing at 1.43 GHz | at most 28 | 10.654 | mW | ss_hot_reshigh | 10.654 | 10.654 | met |
 
 ```
-mixer ss_hot_reshigh: power_mw=10.21
- gain_1430_db=18.05
- gain_611_db=19.095
- gain_611_minus_1430_db=1.0454
- delta_ps=62.117
+mixer ss_hot_reshigh: power_mw=10.654
+ gain_1430_db=16.851
+ gain_611_db=17.901
+ gain_611_minus_1430_db=1.0499
+ gain_1430_settling_db=-0.0063
+ gain_611_settling_db=-0.0036
+ delta_ps=99.286
  both_off_ps=0
- switching_factor_db=-4.0323
- headroom_cg_mv=186.58
- headroom_switch_mv=89.146
- delta_611_ps=56.051
+ switching_factor_db=-4.2042
+ headroom_cg_mv=189.55
+ headroom_switch_mv=121.16
+ delta_611_ps=77.035
  both_off_611_ps=0
- headroom_cg_611_mv=186.33
- headroom_switch_611_mv=105.61
+ headroom_cg_611_mv=189.21
+ headroom_switch_611_mv=136.29
 ```

@@ -1,57 +1,57 @@
 # Crossing ss_hot_reslow, bench oppoint
 
-Written by make crossings. Netlists: laimix_core, extracted by Magic; laimix_replica; laimix_lobuf; laimix_ifbuf.
+Written by make crossings. Netlists: laimix_core, extracted by Magic; laimix_replica, extracted by Magic; laimix_lobuf, extracted by Magic; laimix_ifbuf, extracted by Magic.
 In the sampled benches (oppoint, testmode) the replay figures (headroom, V_dsat,
 delta, switching factor) come from replay devices in a companion deck, which
 carry their own mismatch draws.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 | 57.979 | mV | ss_hot_reslow | 57.979 | 57.979 | met on the schematic |
+| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 | 59.594 | mV | ss_hot_reslow | 59.594 | 59.594 | met |
 
 ```
-oppoint ss_hot_reslow: headroom_mv=57.979
- headroom_sink_mv=57.979
- headroom_common_gate_mv=318.03
- headroom_switch_mv=274.35
- vbl_lopol0_mv=141.23
- vbl_margin_lopol0_mv=52.941
- load_x_lopol0=2.6224
- load_drop_lopol0_mv=396.11
- rfp_lopol0_mv=375.51
- csp_lopol0_mv=785.2
- outp_lopol0_mv=1223.9
- ifp_lopol0_mv=459.31
- vbcg_lopol0_mv=1179
- vbl_lopol1_mv=141.23
- vbl_margin_lopol1_mv=52.941
- load_x_lopol1=2.6224
- load_drop_lopol1_mv=396.11
- rfp_lopol1_mv=375.51
- csp_lopol1_mv=785.2
- outp_lopol1_mv=1223.9
- ifp_lopol1_mv=459.31
- vbcg_lopol1_mv=1179
-oppoint ss_hot_reslow mismatch: headroom_mv=48.13..65.298(sigma 3.99)
- headroom_sink_mv=48.13..65.298(sigma 3.99)
- headroom_common_gate_mv=307.15..327.55(sigma 4.62)
- headroom_switch_mv=265.63..279.69(sigma 3.51)
- vbl_lopol0_mv=132.03..152.05(sigma 5)
- vbl_margin_lopol0_mv=43.209..64.332(sigma 5.3)
- load_x_lopol0=2.5587..2.7(sigma 0.0357)
- load_drop_lopol0_mv=388.06..403.15(sigma 3.72)
- rfp_lopol0_mv=365.22..384.36(sigma 4.2)
- csp_lopol0_mv=782.43..789.75(sigma 1.72)
- outp_lopol0_mv=1216.8..1231.9(sigma 3.72)
- ifp_lopol0_mv=453.5..466.32(sigma 3.52)
- vbcg_lopol0_mv=1168.2..1187.8(sigma 4.72)
- vbl_lopol1_mv=132.03..152.05(sigma 5)
- vbl_margin_lopol1_mv=43.209..64.332(sigma 5.3)
- load_x_lopol1=2.5558..2.7037(sigma 0.0355)
- load_drop_lopol1_mv=387.49..403.52(sigma 3.81)
- rfp_lopol1_mv=365.36..384.54(sigma 4.21)
- csp_lopol1_mv=782.37..788.15(sigma 1.49)
- outp_lopol1_mv=1216.5..1232.5(sigma 3.81)
- ifp_lopol1_mv=453.07..466.46(sigma 3.55)
- vbcg_lopol1_mv=1168.2..1187.8(sigma 4.72)
+oppoint ss_hot_reslow: headroom_mv=59.594
+ headroom_sink_mv=59.594
+ headroom_common_gate_mv=317.18
+ headroom_switch_mv=293.58
+ vbl_lopol0_mv=112.13
+ vbl_margin_lopol0_mv=23.212
+ load_x_lopol0=2.8405
+ load_drop_lopol0_mv=375.94
+ rfp_lopol0_mv=377.33
+ csp_lopol0_mv=786.25
+ outp_lopol0_mv=1244.1
+ ifp_lopol0_mv=474.76
+ vbcg_lopol0_mv=1181.3
+ vbl_lopol1_mv=112.13
+ vbl_margin_lopol1_mv=23.212
+ load_x_lopol1=2.8405
+ load_drop_lopol1_mv=375.94
+ rfp_lopol1_mv=377.33
+ csp_lopol1_mv=786.25
+ outp_lopol1_mv=1244.1
+ ifp_lopol1_mv=474.76
+ vbcg_lopol1_mv=1181.3
+oppoint ss_hot_reslow mismatch: headroom_mv=50.186..72.848(sigma 4.8)
+ headroom_sink_mv=50.186..72.848(sigma 4.8)
+ headroom_common_gate_mv=302.28..325.45(sigma 4.76)
+ headroom_switch_mv=284.75..296.65(sigma 2.91)
+ vbl_lopol0_mv=103.28..120.95(sigma 4.19)
+ vbl_margin_lopol0_mv=13.764..31.588(sigma 4.23)
+ load_x_lopol0=2.7616..2.8887(sigma 0.0319)
+ load_drop_lopol0_mv=371.66..384.84(sigma 3.07)
+ rfp_lopol0_mv=369.46..390.25(sigma 4.55)
+ csp_lopol0_mv=783.88..789.63(sigma 1.4)
+ outp_lopol0_mv=1235.2..1248.3(sigma 3.07)
+ ifp_lopol0_mv=465.42..481.3(sigma 3.6)
+ vbcg_lopol0_mv=1170.6..1196.5(sigma 5.66)
+ vbl_lopol1_mv=103.28..120.95(sigma 4.19)
+ vbl_margin_lopol1_mv=13.764..31.588(sigma 4.23)
+ load_x_lopol1=2.764..2.8874(sigma 0.0314)
+ load_drop_lopol1_mv=371.85..383.98(sigma 2.97)
+ rfp_lopol1_mv=369.58..390.32(sigma 4.53)
+ csp_lopol1_mv=782.78..789.35(sigma 1.72)
+ outp_lopol1_mv=1236..1248.2(sigma 2.97)
+ ifp_lopol1_mv=465.74..481.38(sigma 3.46)
+ vbcg_lopol1_mv=1170.6..1196.5(sigma 5.66)
 ```
