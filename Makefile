@@ -75,20 +75,24 @@ iip3: setup
 	grep '^twotone tt: ' build/iip3.log | tr ',' '\n'
 	python3 -m benches.iip3 --write build/iip3
 
-# input 1 dB compression at 1.43 GHz on transistors, outside CI
+# input 1 dB compression at 1.43 GHz on transistors, outside CI; ss_cold,
+# where the replica loop settles slowest, runs to 825 ns at the levels up to
+# its compression point
 COMPRESSION_LEVELS := -40,-30,-26,-23,-20,-17,-14,-11,-8,-5
-COMPRESSION_RUN    := signoff sim crossings/laimix_compression.toml compression \
-                      --corner $(subst $(space),$(comma),$(CORNERS)) --at pin=$(COMPRESSION_LEVELS) -j 4 --out build/compression
+COMPRESSION        := signoff sim crossings/laimix_compression.toml compression --at pin=$(COMPRESSION_LEVELS)
+COMPRESSION_FAST   := $(COMPRESSION) --corner tt,ff_hot -j 8 --out build/compression
+COMPRESSION_COLD   := signoff sim crossings/laimix_compression.toml compression --at pin=-40,-30,-26,-23,-20,-17,-14 --corner ss_cold --at stop=825e-9 -j 8 --out build/compression_ss_cold
 
 compression: layout runs/compression.md
 
 runs/compression.md: crossings/laimix_compression.toml cells/*.sp layout/*.tcl benches/tb_compression.sp \
                      benches/compression_post.py benches/compression_record.py
 	@mkdir -p runs build
-	$(COMPRESSION_RUN) > build/compression.log 2>&1 || { tail -5 build/compression.log; exit 1; }
+	$(COMPRESSION_FAST) > build/compression.log 2>&1 || { tail -5 build/compression.log; exit 1; }
+	$(COMPRESSION_COLD) > build/compression_ss_cold.log 2>&1 || { tail -5 build/compression_ss_cold.log; exit 1; }
 	@$(call has_cells,build/compression)
-	python3 benches/compression_record.py build/compression $@ \
-	  "$(call netlists,build/compression)" "$(COMPRESSION_RUN)"
+	python3 benches/compression_record.py $@ "$(call netlists,build/compression)" \
+	  "\`$(COMPRESSION_FAST)\`, \`$(COMPRESSION_COLD)\`" build/compression build/compression_ss_cold
 
 # datasheet records, outside CI; each run's log is kept only when it passed
 DATASHEET         := crossings/laimix_datasheet.toml

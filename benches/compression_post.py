@@ -54,6 +54,7 @@ def main():
         ("gain_pin_db",      decibels(pin_gain)),
         ("divider_db",       decibels(divider)),
         ("settling_db",      settling),
+        ("stop_ns",          stop * 1e9),
     ])
 
 

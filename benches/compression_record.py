@@ -13,8 +13,8 @@ import re
 import sys
 
 CORNERS   = ("tt", "ss_cold", "ff_hot")
-FIGURES   = ("gain_source_db", "gain_pin_db", "divider_db", "settling_db")
-RUN       = re.compile(r"^(?P<corner>[a-z_]+)_pin_(?P<level>-?[0-9.]+)$")
+FIGURES   = ("gain_source_db", "gain_pin_db", "divider_db", "settling_db", "stop_ns")
+RUN       = re.compile(r"^(?P<corner>[a-z_]+?)_pin_(?P<level>-?[0-9.]+)(_[a-z]+_[-+0-9.e]+)*$")
 FIGURE    = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 SMALL_SIGNAL_MAX_DBM = -30.0   # the lowest level must be this small or smaller
 
@@ -35,20 +35,26 @@ def run_figures(log):
     return found
 
 
-def sweeps(folder):
-    """Figures of every run under folder, by corner and level (dBm)."""
-    bench = folder / "spec" / "compression"
-    if not bench.is_dir():
-        raise CompressionError(f"{bench} is missing")
+def sweeps(folders):
+    """Figures of every run under the folders, by corner and level (dBm)."""
     result = {}
-    for run in sorted(bench.iterdir()):
+    runs = []
+    for folder in folders:
+        bench = folder / "spec" / "compression"
+        if not bench.is_dir():
+            raise CompressionError(f"{bench} is missing")
+        runs += sorted(bench.iterdir())
+    for run in runs:
         match = RUN.match(run.name)
         if not match:
             raise CompressionError(f"{run}: not a corner and level")
         log = run / "post.log"
         if not log.is_file():
             raise CompressionError(f"{log} is missing")
-        result.setdefault(match["corner"], {})[float(match["level"])] = run_figures(log)
+        levels = result.setdefault(match["corner"], {})
+        if float(match["level"]) in levels:
+            raise CompressionError(f"{run}: a second run of {match['corner']} at {match['level']} dBm")
+        levels[float(match["level"])] = run_figures(log)
     return result
 
 
@@ -70,10 +76,10 @@ def compression_point(levels, gains):
 
 
 def main():
-    folder, target, netlist, command = (pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]),
-                                        sys.argv[3], sys.argv[4])
+    target, netlist, command = pathlib.Path(sys.argv[1]), sys.argv[2], sys.argv[3]
+    folders = [pathlib.Path(folder) for folder in sys.argv[4:]]
     try:
-        data = sweeps(folder)
+        data = sweeps(folders)
         missing = [corner for corner in CORNERS if corner not in data]
         if missing:
             raise CompressionError(f"no runs at {', '.join(missing)}")
@@ -86,18 +92,20 @@ def main():
         raise SystemExit(f"compression_record: {error}")
 
     worst = min(points, key=points.get)
+    stops = {corner: max(run["stop_ns"] for run in data[corner].values()) for corner in CORNERS}
     lines = [
         "# Input 1 dB compression at 1.43 GHz", "",
-        "Written by make compression from benches/tb_compression.sp; a generated file,",
-        "committed with its generator, benches/compression_record.py.", "",
+        "Written by benches/compression_record.py, which make compression runs, from",
+        "runs of benches/tb_compression.sp; a generated file, committed with its generator.", "",
         "## 1. Run", "",
         "| Item | Value |", "|---|---|",
-        f"| Command | `{command}` |",
+        f"| Commands | {command} |",
         f"| Netlists | {netlist} |",
         "| Figures | transistors, every block as its netlist above, no mismatch |",
         "| RF | 1430 MHz, one tone, available power from 50 ohm per side (100 ohm differential) |",
         "| LO | 1410 MHz, 0.3 V peak per side from 50 ohm |",
-        "| Window | gain over 325 to 425 ns; the 100 ns before must agree within 0.05 dB |",
+        "| Window | the last 100 ns of the run; the 100 ns before must agree within 0.05 dB |",
+        "| Run length | " + ", ".join(f"{corner} {stops[corner]:g} ns" for corner in CORNERS) + " |",
         "",
         "The gain over the source is the IF tone over the differential source tone",
         "(EMF); the gain over the pins is the IF tone over RFP - RFN, as in the",

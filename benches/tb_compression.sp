@@ -23,6 +23,13 @@
 .param arf={sqrt(0.2*pwr(10, level/10))}
 .param trelease=1n
 
+* A large tone moves the bias and VBL, so the run is 200 ns longer than the
+* mixer bench's: the gain is read over the last 100 ns and the 100 ns before
+* must give the same gain. At ss_cold the loop is slowest and make
+* compression runs it to 825 ns.
+.param stop=425n
+.csparam tstop={stop}
+
 * sources
 VTEST test  0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
 VPOL  lopol 0 0
@@ -33,9 +40,6 @@ VLON  losn  0 sin(0 {-alo} {flo})
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol laimix
 
-* A large tone moves the bias and VBL, so the run is 200 ns longer than the
-* mixer bench's: the gain is read over the last 100 ns and the 100 ns before
-* must give the same gain.
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,7 +47,7 @@ set wr_vecnames
 option numdgt=8
 
 save v(rfp) v(rfn) v(ifp) v(ifn) v(rfsp) v(rfsn)
-tran 5p 425n 0 10p
+tran 5p $&tstop 0 10p
 let rfp = v(rfp)
 let rfn = v(rfn)
 let ifp = v(ifp)

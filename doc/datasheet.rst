@@ -64,8 +64,11 @@ The top cell ``laimix`` has the ports given in the following table.
 The design is held to the conditions given in the following table. The
 three locked corners are simulated by every bench. Six crossing corners
 (fast transistors with high resistors and cold, slow transistors with low
-resistors and hot, and others) were run once outside CI by ``make
-crossings`` and are kept in runs/crossings.
+resistors and hot, and others) were run outside CI by ``make crossings``
+on the final circuits with all four blocks extracted, and are kept in
+runs/crossings. Every row run there is met. The least conversion gain at
+1.43 GHz is 11.7 dB, at ff_hot_lowv (fast transistors, 1.62 V, 85 C, low
+resistors), without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +103,14 @@ with 1 pF and the tester pins with 2 pF and 1 Mohm, and supplies IREF.
 ----------
 
 .. include:: results.rst
+
+The input 1 dB compression point at 1.43 GHz, in available power from the
+matched source, is -12.1 dBm at tt, -20.5 dBm at ss_cold and -10.3 dBm at
+ff_hot (transistors, all four blocks extracted, no mismatch, runs/compression.md
+from ``make compression``). The worst corner, ss_cold, sets the datasheet
+figure of -20.5 dBm, because its gain is highest there. At tt and ss_cold
+the gain first rises, by 1.0 and 1.1 dB, before it compresses, and at
+ff_hot it only falls.
 
 5. Test mode
 ------------
@@ -249,10 +260,12 @@ the following table.
      - Slip
      - Fails
    * - tests/faults/swapped_mux_select.patch
-     - the GN override mux takes TESTB where TEST belongs
+     - the GN override mux takes TESTB where TEST belongs, in the schematic
+       and the layout
      - testmode_yield
    * - tests/faults/replica_quarter_load.patch
-     - the replica load is drawn at a quarter of a core load, not an eighth
+     - the replica load is drawn at a quarter of a core load, not an eighth,
+       in the schematic and the layout
      - headroom
    * - tests/faults/quad_dummy_on_gp.patch
      - a quad dummy's gate is tied to GP in the layout
@@ -269,8 +282,7 @@ The gain and S11 sweeps and the offset samples come from ``make
 datasheet_records`` (runs/datasheet), the model plots and the corner gains
 from the sign-off run of section 4 (runs/signoff). The crossing corners in
 the corner-gain plot come from ``make crossings`` (runs/crossings), which
-was last run before the replica drop went from 0.45 to 0.42 V. They show
-the first cut's bias and were not run again after that change.
+was rerun on the final circuits with all four blocks extracted.
 
 .. image:: gain_frequency.png
 

@@ -1,7 +1,8 @@
 The replica fault's effect on the model is given in the following table, from
-``make fault_record`` at commit 013e98d (extracted core, other blocks on the
-schematic, no mismatch). The design column runs the project as it is, the
-fault column a copy with tests/faults/replica_quarter_load.patch applied. This text is written by
+``make fault_record`` at commit 947bf3d with uncommitted changes to its inputs
+(all four blocks drawn and extracted, no mismatch). The design column runs the
+project as it is, the fault column a copy with
+tests/faults/replica_quarter_load.patch applied. This text is written by
 doc/fault_record.py.
 
 .. list-table::
@@ -16,7 +17,7 @@ doc/fault_record.py.
    * - oppoint
      - ss_cold
      - headroom_mv
-     - 221.1
+     - 222.7
      - -243
    * - model
      - tt
@@ -26,35 +27,35 @@ doc/fault_record.py.
    * - model
      - tt
      - transistor_gain_db
-     - 16.29
-     - -72.45
+     - 16.21
+     - -72.23
    * - model
      - tt
      - direct_error_db
-     - 0.4084
-     - -24.72
+     - 0.4236
+     - -25.12
    * - model
      - tt
      - predicted_error_db
-     - 0.3894
-     - -2.332
+     - 0.4042
+     - -2.287
    * - model
      - ss_cold
      - g_load_ms
-     - 0.8819
-     - 0.01384
+     - 0.8626
+     - 0.01385
    * - model
      - ss_cold
      - transistor_gain_db
-     - 22.88
-     - -76.17
+     - 22.64
+     - -76.12
    * - model
      - ss_cold
      - direct_error_db
-     - 0.8472
-     - -83.52
+     - 1.108
+     - -84.38
    * - model
      - ss_cold
      - predicted_error_db
-     - 0.5458
-     - -2.262
+     - 0.8045
+     - -2.553

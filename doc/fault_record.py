@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 
 from doc.signoff_record import commit
@@ -71,11 +72,12 @@ def main():
             raise SystemExit(f"fault_record: {bench} printed no {name} at {corner}")
         table.append((bench, corner, name, *values))
 
-    lines = ["The replica fault's effect on the model is given in the following table, from",
-             f"``make fault_record`` at commit {commit()} (all four blocks drawn and",
-             "extracted, no mismatch). The design column runs the project as it is, the",
-             f"fault column a copy with {PATCH} applied. This text is written by",
-             "doc/fault_record.py.", "",
+    text = ("The replica fault's effect on the model is given in the following table, from "
+            f"``make fault_record`` at commit {commit()} (all four blocks drawn and "
+            "extracted, no mismatch). The design column runs the project as it is, the "
+            f"fault column a copy with {PATCH} applied. This text is written by "
+            "doc/fault_record.py.")
+    lines = [*textwrap.wrap(text, 79), "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 12 12 24 14 14", "",
              "   * - Bench", "     - Corner", "     - Figure", "     - Design", "     - Fault"]
     for bench, corner, name, design, fault in table:

@@ -1,7 +1,7 @@
 Every row of the specification and every project row is given in the following
 table, from ``signoff run signoff/laimix.toml`` at commit 7cf72f7
-(runs/signoff/rows.csv). Transistor rows use the extracted core with the other
-blocks on the schematic, and model rows compare the model with those
+(runs/signoff/rows.csv). Transistor rows run on the extracted core, with the
+other blocks on the schematic, and model rows compare the model with those
 transistors. A mismatch row gives the mean less and plus 3 sigma, or the share
 of passing samples, of 30 samples at ss_cold. This table is written by
 doc/results_table.py.

@@ -10,7 +10,10 @@ import csv
 import pathlib
 import re
 import sys
+import textwrap
 import tomllib
+
+from benches.datasheet_records import extraction
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 ROWS    = ROOT / "runs" / "signoff" / "rows.csv"
@@ -38,6 +41,10 @@ def records():
     commit = next((line.split(":", 1)[1].strip() for line in comments if line.startswith("Commit:")), None)
     if not commit:
         raise ValueError(f"{ROWS}: no commit line")
+    netlists = next((line.split(":", 1)[1].strip() for line in comments
+                     if line.startswith("Netlists of laimix:")), None)
+    if not netlists:
+        raise ValueError(f"{ROWS}: no netlists line")
     values = {}
     for row in csv.DictReader(line for line in lines if line and not line.startswith("#")):
         if row["run"] != "laimix":
@@ -46,7 +53,7 @@ def records():
         values.setdefault((row["row"], corner), []).append(float(row["value"]))
     if not values:
         raise ValueError(f"{ROWS}: no rows of laimix")
-    return commit, values
+    return commit, extraction(netlists.split("; ")), values
 
 
 def limit_text(spec):
@@ -71,7 +78,7 @@ def met(spec, values):
 
 
 def table_rows():
-    commit, values = records()
+    commit, netlist, values = records()
     rows = []
     for spec in specification():
         name = spec["name"]
@@ -91,7 +98,7 @@ def table_rows():
         elif name in RECORD_ROWS:
             source = RECORD_ROWS[name]
         else:
-            source = "extracted core"
+            source = netlist
         verdict = "met" if all(status) else "not met"
         if "min" not in spec and "max" not in spec:
             verdict = "measured"
@@ -100,20 +107,22 @@ def table_rows():
         unit = spec.get("unit", "")
         rows.append([spec.get("about", name), limit_text(spec), *[f"{cell} {unit}".strip() if cell else "" for cell in cells],
                      verdict, source])
-    return commit, rows
+    return commit, netlist, rows
 
 
 HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Status", "Source"]
 
 
-def restructured(commit, rows):
-    lines = ["Every row of the specification and every project row is given in the following",
-             f"table, from ``signoff run signoff/laimix.toml`` at commit {commit}",
-             "(runs/signoff/rows.csv). Transistor rows use the extracted core with the other",
-             "blocks on the schematic, and model rows compare the model with those",
-             "transistors. A mismatch row gives the mean less and plus 3 sigma, or the share",
-             "of passing samples, of 30 samples at ss_cold. This table is written by",
-             "doc/results_table.py.", "",
+def restructured(commit, netlist, rows):
+    others = ("only the wires between blocks estimated" if netlist == "four extracted blocks"
+              else "the other blocks on the schematic")
+    text = ("Every row of the specification and every project row is given in the following "
+            f"table, from ``signoff run signoff/laimix.toml`` at commit {commit} "
+            f"(runs/signoff/rows.csv). Transistor rows run on the {netlist}, with {others}, "
+            "and model rows compare the model with those transistors. A mismatch row gives "
+            "the mean less and plus 3 sigma, or the share of passing samples, of 30 samples "
+            "at ss_cold. This table is written by doc/results_table.py.")
+    lines = [*textwrap.wrap(text, 79), "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 34 14 10 10 10 10 18", ""]
     for row in [HEADER, *rows]:
         lines.append(f"   * - {row[0]}")
@@ -185,8 +194,8 @@ def model_table(commit):
 
 
 def main(arguments):
-    commit, rows = table_rows()
-    outputs = {ROOT / "doc" / "results.rst": restructured(commit, rows),
+    commit, netlist, rows = table_rows()
+    outputs = {ROOT / "doc" / "results.rst": restructured(commit, netlist, rows),
                ROOT / "doc" / "model_figures.rst": model_table(commit),
                ROOT / "README.md": readme_with(markdown(rows))}
     if "--check" in arguments:

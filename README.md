@@ -10,9 +10,9 @@ LO buffer squares up the LO sine and drives the quad make-before-break, a
 source-follower buffer drives the next IF stage, and a static test mode lets
 a production tester check the gain with no LO.
 
-Every block is transistors. The core (common-gate pair, sinks, quad and
-loads) is drawn in Magic, and every row is simulated with its extraction and
-the other blocks on the schematic. The Python model (model/) follows the
+Every block is transistors. All four blocks (core, replica bias, LO buffer
+and IF buffer) are drawn in Magic, and every row is simulated on their
+extraction, with only the wires between blocks estimated. The Python model (model/) follows the
 reference paper's gain and noise expressions and is held to the transistors.
 
 ## 1. Block diagram
@@ -83,10 +83,9 @@ figures at every corner and where each comes from, with the test mode, the
 LO range, start-up, the model and the plots. Its results table is repeated
 below. Both are written by doc/results_table.py (`make results_table`)
 from runs/signoff/rows.csv, which `make signoff_record` copies from the
-sign-off run named in the table. Transistor rows run on the extracted core
-with the other blocks on the schematic. signoff labels every row "met on
-the schematic" because the other blocks are not drawn, and each run's
-netlist names laimix_core as extracted by Magic.
+sign-off run named in the table. Transistor rows run on the four extracted
+blocks, with only the wires between blocks estimated (cells/laimix.sp), and
+each run's netlist names every block as extracted by Magic.
 
 <!-- results table: written by doc/results_table.py from runs/signoff/rows.csv -->
 | Row | Limit | tt | ss_cold | ff_hot | Status | Source |
@@ -237,7 +236,8 @@ and met, the stretch rows included.
 - doc/datasheet.rst: the datasheet.
 - doc/design_review.rst: the plan's review findings and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
-- runs/crossings: the crossing runs, one record a corner and bench, on the extracted core.
+- runs/crossings: the crossing runs, one record a corner and bench, on the four extracted blocks.
+- runs/compression.md: the input 1 dB compression point at 1.43 GHz at the three locked corners, on transistors.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
 - runs/iip3.md: the two-tone IIP3 record at tt, with the fingerprint of the files it depends on.
 - runs/signoff: every figure and row of the sign-off run that the datasheet quotes.
