@@ -155,14 +155,14 @@ BLOCK_CONFIGS := signoff/laimix_core.toml signoff/laimix_replica.toml \
                  signoff/laimix_lobuf.toml signoff/laimix_ifbuf.toml
 TIMED         := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
-# The whole mixer runs on six cores while the four block configurations run
-# one after another on the other two, so that the machine stays full. Each
-# run's log is printed whole when it ends, with its time line.
+# The whole mixer runs on every core while the four block configurations,
+# a few minutes in all, run one after another beside it on two. Each run's
+# log is printed whole when it ends, with its time line.
 test: setup layout
 	python3 -m pytest -q
 	@mkdir -p build/ci
 	@rm -f build/ci/*.log
-	@( $(TIMED) signoff run -j 6 $(CONFIG) > build/ci/laimix.log 2>&1; echo $$? > build/ci/laimix.rc ) & \
+	@( $(TIMED) signoff run $(CONFIG) > build/ci/laimix.log 2>&1; echo $$? > build/ci/laimix.rc ) & \
 	status=0; \
 	for config in $(BLOCK_CONFIGS); do \
 	  log=build/ci/$$(basename $$config .toml).log; \

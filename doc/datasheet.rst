@@ -209,8 +209,9 @@ g_ds,sw)/(g_m + g_mb + g_ds)_sw, because the conducting switch raises its
 source impedance with the load on its drain. The predicted gain is the
 test-mode gain at the tester pins times the switching factor and the
 roll-off. Both are held against the transistor gain at 1.43 GHz of the same
-netlist (rows model_direct and model_predicted). Both read high by 0.2 to
-0.9 dB (extracted core, sign-off run of section 4). Most of that comes from the source followers. In a copy of the
+netlist (rows model_direct and model_predicted). Both read high, by 0.2 to
+1.1 dB (all four blocks extracted, sign-off run of section 4). Most
+of that comes from the source followers. In a copy of the
 model bench's mixing deck that also wrote the core's IF nodes (tt, extracted
 core, first-cut 0.45 V drop, run outside CI), the followers passed 0.836 of
 the IF while mixing against 0.882 small-signal, because the core's IF nodes
@@ -227,15 +228,18 @@ commutating mixer reads 3.9 dB. The bench checks that a kit poly resistor
 gives its 4kTR. ngspice has no periodic noise analysis, so this figure is
 an estimate.
 
-The yield estimate draws the thresholds of the sinks, loads, followers and
-follower sinks 1000 times with the kit's matching constants (sigma A_VT /
-sqrt(W L)) and carries them into the IF offset and the worse-state test-mode
-gain through first-order sensitivities. It is printed beside the 30
-transistor samples of runs/datasheet/offset_ss_cold.csv. It reads the
-offset about 30 % narrower than the transistors do, because it leaves out
-the CG devices, the switches and the layout's own asymmetry, and its gain
-spread is narrower still. It is a check of the budget, not a substitute for
-the 30 samples that the rows use.
+The yield estimate draws the thresholds of the sinks, CG devices, switches,
+loads, followers and follower sinks 1000 times with the kit's matching
+constants (sigma A_VT / sqrt(W L)) and carries them into the IF offset and
+the worse-state test-mode gain through first-order sensitivities from the
+operating point, taking the worse of the two LOPOL states as the samples do.
+It is printed beside the 30 transistor samples of
+runs/datasheet/offset_ss_cold.csv. At ss_cold it reads an offset sigma of
+5.13 mV against the samples' 5.35 mV, 4 % narrower (model bench, sign-off
+run of section 4, all four blocks extracted). The replica's OTA and the
+sinks' mirror move both sides together, so they add no differential offset
+and are left out. It is a check of the budget, not a substitute for the 30
+samples that the rows use.
 
 The SSB noise figure of 10.3 dB at tt (model bench, sign-off run of section
 4) meets the stretch limit of 14 dB. The

@@ -311,7 +311,8 @@ cases are those of the review.
        from the operating point, and the estimate takes the worse of the two
        LOPOL states, as the samples do. The replica's OTA and the sinks'
        mirror move both sides together and are named as common-mode in the
-       datasheet.
+       datasheet. At ss_cold the estimate's sigma is 5.13 mV against the
+       samples' 5.35 mV, 4 % narrower, with all four blocks extracted.
      - model bench figures yield_offset_sigma_mv and
        samples30_offset_sigma_mv, printed side by side at every corner.
    * - R26

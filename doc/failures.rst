@@ -238,3 +238,14 @@ waveform there is smooth, and the same deck with Gear integration runs to the
 end. benches/testmode.py now reruns a replay that stops on a too-small time
 step once with Gear integration, and prints a line that says so in the run's
 log. Every other failure still voids the run.
+
+21. Core layout fault no longer applied
+---------------------------------------
+
+After the drawing procedures moved from layout/laimix_core.tcl into
+layout/lib/draw.tcl, the core's layout fault (quad_dummy_on_gp.patch) failed
+to apply, because one of its hunks added an erase procedure beside the
+procedures that had moved, and signoff/laimix_core.toml failed its faults
+check on a clean clone. The patch now erases the dummy's gate tie in place,
+next to the quad rows. The faulted layout fails LVS with one more
+nfet_01v8_lvt than the schematic has, gated by GP.

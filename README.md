@@ -220,8 +220,8 @@ runs/signoff, `make results_table` rewrites the results tables from them,
 datasheet pictures.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. There
-signoff/laimix.toml runs on six cores while the four block configurations
-run one after another on the other two, and each prints its wall and CPU
+signoff/laimix.toml runs on every core while the four block configurations
+run one after another beside it on two, and each prints its wall and CPU
 time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
 of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
 
