@@ -1,8 +1,8 @@
 The model's inputs and figures are given in the following table, from the
-model bench in the same sign-off run (commit 7cf72f7, runs/signoff/figures.csv).
+model bench in the same sign-off run (commit 341752a, runs/signoff/figures.csv).
 The 1000-sample rows are the model's estimate at each corner. The 30
 transistor samples at ss_cold (runs/datasheet/offset_ss_cold.csv) read
--17.0 to 14.2 mV of offset at 3 sigma and a least predicted gain of 22.6 dB,
+-16.1 to 16.0 mV of offset at 3 sigma (sigma 5.35 mV) and a least predicted gain of 22.7 dB,
 with every sample above 9 dB. This table is written by doc/results_table.py.
 
 .. list-table::
@@ -14,49 +14,49 @@ with every sample above 9 dB. This table is written by doc/results_table.py.
      - ss_cold
      - ff_hot
    * - transistor gain at 1.43 GHz (dB)
-     - 16.29
-     - 22.88
-     - 12.37
+     - 16.21
+     - 22.64
+     - 12.31
    * - model gain, direct (dB)
-     - 16.70
-     - 23.73
-     - 12.55
+     - 16.64
+     - 23.74
+     - 12.49
    * - model gain, from test mode (dB)
-     - 16.68
-     - 23.43
-     - 12.78
+     - 16.62
+     - 23.44
+     - 12.71
    * - g_m + g_mb + g_ds of the CG device (mS)
      - 24.14
-     - 29.35
-     - 20.86
+     - 29.40
+     - 20.83
    * - load g_ds (mS)
      - 1.694
-     - 0.882
-     - 2.406
+     - 0.863
+     - 2.411
    * - g_ds,D with the stack (mS)
      - 1.912
-     - 1.022
-     - 2.702
+     - 1.003
+     - 2.707
    * - follower gain A_SF
      - 0.884
-     - 0.865
+     - 0.864
      - 0.893
    * - Delta (ps)
-     - 88.0
-     - 69.9
-     - 79.3
+     - 100.1
+     - 103.2
+     - 86.8
    * - sinc(pi Delta f_LO) (dB)
+     - -0.29
+     - -0.30
      - -0.22
-     - -0.14
-     - -0.18
    * - input roll-off at 1.43 GHz (dB)
      - -0.11
      - -0.11
      - -0.12
    * - model loss at 100 MHz IF (dB)
-     - 0.42
-     - 0.35
-     - 0.63
+     - 0.43
+     - 0.36
+     - 0.64
    * - SSB noise figure from .noise (dB)
      - 10.3
      - 9.9
@@ -70,17 +70,21 @@ with every sample above 9 dB. This table is written by doc/results_table.py.
      - 1.47
      - 1.80
    * - 1000-sample offset, mean - 3 sigma (mV)
-     - -9.4
-     - -12.3
-     - -9.0
+     - -10.7
+     - -15.3
+     - -9.7
    * - 1000-sample offset, mean + 3 sigma (mV)
-     - 8.9
-     - 11.8
-     - 8.5
+     - 10.7
+     - 15.4
+     - 9.7
+   * - 1000-sample offset sigma (mV)
+     - 3.57
+     - 5.13
+     - 3.24
    * - 1000-sample least predicted gain (dB)
-     - 16.77
-     - 23.47
-     - 12.87
+     - 16.70
+     - 23.48
+     - 12.81
    * - 1000-sample share of predicted gain >= 9 dB
      - 1.000
      - 1.000

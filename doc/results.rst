@@ -1,9 +1,9 @@
 Every row of the specification and every project row is given in the following
-table, from ``signoff run signoff/laimix.toml`` at commit 7cf72f7
-(runs/signoff/rows.csv). Transistor rows run on the extracted core, with the
-other blocks on the schematic, and model rows compare the model with those
-transistors. A mismatch row gives the mean less and plus 3 sigma, or the share
-of passing samples, of 30 samples at ss_cold. This table is written by
+table, from ``signoff run signoff/laimix.toml`` at commit 341752a
+(runs/signoff/rows.csv). Transistor rows run on the four extracted blocks, with
+only the wires between blocks estimated, and model rows compare the model with
+those transistors. A mismatch row gives the mean less and plus 3 sigma, or the
+share of passing samples, of 30 samples at ss_cold. This table is written by
 doc/results_table.py.
 
 .. list-table::
@@ -19,99 +19,99 @@ doc/results_table.py.
      - Source
    * - Whole mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF
      - at least 10 dB
-     - 16.3 dB
+     - 16.2 dB
      -
      -
      - met
-     - extracted core
+     - four extracted blocks
    * - Conversion gain, 1.43 GHz RF, 20 MHz IF, every corner (extracted core)
      - at least 10 dB
-     - 16.3 dB
-     - 22.9 dB
-     - 12.4 dB
+     - 16.2 dB
+     - 22.6 dB
+     - 12.3 dB
      - met
-     - extracted core
+     - four extracted blocks
    * - Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF (extracted core)
      - -3 to 3 dB
-     - 0.577 dB
-     - 0.94 dB
-     - 0.515 dB
+     - 0.63 dB
+     - 1.37 dB
+     - 0.535 dB
      - met
-     - extracted core
+     - four extracted blocks
    * - S11, worst over the three WMTS bands and both static quad states (extracted core)
      - at most -8 dB
      - -17.6 dB
      - -15 dB
-     - -18.3 dB
+     - -18.2 dB
      - met
-     - extracted core
+     - four extracted blocks
    * - Supply power while mixing at 1.43 GHz
      - at most 28 mW
-     - 12.2 mW
+     - 12.7 mW
      -
      -
      - met
-     - extracted core
+     - four extracted blocks
    * - Phase of the 20 MHz test-mode gain, LOPOL high against LOPOL low
      - 170 to 190 deg
      - 180 deg
      - 180 deg
      - 180 deg
      - met
-     - extracted core
+     - four extracted blocks
    * - Share of 30 mismatch samples whose test-mode gain times the switching factor reaches 9 dB (28 of 30)
      - at least 0.93
      -
      - 1
      -
      - met
-     - extracted core
+     - four extracted blocks
    * - IF output DC offset, the worse LOPOL state, mean plus and minus 3 sigma, no trim
      - -25 to 25 mV
      -
-     - -17 to 14.2 mV
+     - -16.1 to 16 mV
      -
      - met
-     - extracted core
+     - four extracted blocks
    * - Least Vds - Vdsat over sinks, common-gate devices and conducting switches
      - at least 50 mV
      -
-     - 221 mV
+     - 223 mV
      -
      - met
-     - extracted core
+     - four extracted blocks
    * - Phase margin of the replica-bias loop with the load gates as its load
      - at least 45 deg
-     - 78.2 deg
-     - 64.7 deg
-     - 84.4 deg
+     - 78 deg
+     - 64.6 deg
+     - 84.3 deg
      - met
-     - extracted core
+     - four extracted blocks
    * - Phase margin of the self-biased LO input stage
      - at least 45 deg
-     - 92.7 deg
-     - 90.2 deg
-     - 95.3 deg
+     - 92.2 deg
+     - 89.2 deg
+     - 95 deg
      - met
-     - extracted core
+     - four extracted blocks
    * - Replica bias and LO input bias within 1 % of final after a supply ramp
      - at most 10 us
-     - 0.753 us
-     - 0.719 us
-     - 0.953 us
+     - 0.78 us
+     - 0.729 us
+     - 0.917 us
      - met
-     - extracted core
+     - four extracted blocks
    * - Model gain from operating points less transistor gain, 1.43 GHz
      - -1.5 to 1.5 dB
-     - 0.408 dB
-     - 0.847 dB
+     - 0.424 dB
+     - 1.11 dB
      - 0.182 dB
      - met
      - model
    * - Gain predicted from test mode less transistor gain, 1.43 GHz
      - -1.5 to 1.5 dB
-     - 0.389 dB
-     - 0.546 dB
+     - 0.404 dB
+     - 0.805 dB
      - 0.409 dB
      - met
      - model
@@ -138,29 +138,29 @@ doc/results_table.py.
      - schematic (resistor-load core against triode core)
    * - IF path -3 dB frequency in test mode, RF nodes to IF pins, keeps a 100 MHz IF within 1 dB
      - at least 200 MHz
-     - 283 MHz
-     - 308 MHz
-     - 233 MHz
+     - 280 MHz
+     - 302 MHz
+     - 231 MHz
      - met
-     - extracted core
+     - four extracted blocks
    * - Conversion gain at 1.43 GHz with the LO at 0.15 V peak per side, mixing from the idle state
      - at least 10 dB
-     - 16.3 dB
-     - 22.9 dB
-     - 12.3 dB
+     - 16.2 dB
+     - 22.7 dB
+     - 12.2 dB
      - met
-     - extracted core
+     - four extracted blocks
    * - Conversion gain at 1.43 GHz with the LO at 0.6 V peak per side, mixing from the idle state
      - at least 10 dB
-     - 16.3 dB
-     - 22.8 dB
-     - 12.4 dB
+     - 16.2 dB
+     - 22.6 dB
+     - 12.3 dB
      - met
-     - extracted core
+     - four extracted blocks
    * - Lower quad gate over VDD from the end of a supply ramp, mixing mode, LO absent
      - at least 0.9
      - 1
      - 1
      - 1
      - met
-     - extracted core
+     - four extracted blocks

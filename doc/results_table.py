@@ -162,6 +162,7 @@ MODEL_FIGURES = [
     ("gamma_switch",              "gamma of a switch",                            "{:.2f}"),
     ("yield_offset_low_mv",       "1000-sample offset, mean - 3 sigma (mV)",      "{:.1f}"),
     ("yield_offset_high_mv",      "1000-sample offset, mean + 3 sigma (mV)",      "{:.1f}"),
+    ("yield_offset_sigma_mv",     "1000-sample offset sigma (mV)",                "{:.2f}"),
     ("yield_gain_min_db",         "1000-sample least predicted gain (dB)",        "{:.2f}"),
     ("yield_gain_ok",             "1000-sample share of predicted gain >= 9 dB",  "{:.3f}"),
 ]
@@ -178,9 +179,11 @@ def model_table(commit):
            f"model bench in the same sign-off run (commit {commit}, runs/signoff/figures.csv).",
            "The 1000-sample rows are the model's estimate at each corner. The 30",
            "transistor samples at ss_cold (runs/datasheet/offset_ss_cold.csv) read",
-           "{} to {} mV of offset at 3 sigma and a least predicted gain of {} dB,".format(
+           "{} to {} mV of offset at 3 sigma (sigma {} mV) and a least predicted gain of {} dB,".format(
                *(f"{values[(name, 'ss_cold')]:.1f}" for name in
-                 ("samples30_offset_low_mv", "samples30_offset_high_mv", "samples30_gain_min_db"))),
+                 ("samples30_offset_low_mv", "samples30_offset_high_mv")),
+               f"{values[('samples30_offset_sigma_mv', 'ss_cold')]:.2f}",
+               f"{values[('samples30_gain_min_db', 'ss_cold')]:.1f}"),
            "with every sample above 9 dB. This table is written by doc/results_table.py.", "",
            ".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12", "",
            "   * - Figure", "     - tt", "     - ss_cold", "     - ff_hot"]

@@ -90,27 +90,27 @@ each run's netlist names every block as extracted by Magic.
 <!-- results table: written by doc/results_table.py from runs/signoff/rows.csv -->
 | Row | Limit | tt | ss_cold | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|
-| Whole mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF | at least 10 dB | 16.3 dB |  |  | met | extracted core |
-| Conversion gain, 1.43 GHz RF, 20 MHz IF, every corner (extracted core) | at least 10 dB | 16.3 dB | 22.9 dB | 12.4 dB | met | extracted core |
-| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF (extracted core) | -3 to 3 dB | 0.577 dB | 0.94 dB | 0.515 dB | met | extracted core |
-| S11, worst over the three WMTS bands and both static quad states (extracted core) | at most -8 dB | -17.6 dB | -15 dB | -18.3 dB | met | extracted core |
-| Supply power while mixing at 1.43 GHz | at most 28 mW | 12.2 mW |  |  | met | extracted core |
-| Phase of the 20 MHz test-mode gain, LOPOL high against LOPOL low | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met | extracted core |
-| Share of 30 mismatch samples whose test-mode gain times the switching factor reaches 9 dB (28 of 30) | at least 0.93 |  | 1 |  | met | extracted core |
-| IF output DC offset, the worse LOPOL state, mean plus and minus 3 sigma, no trim | -25 to 25 mV |  | -17 to 14.2 mV |  | met | extracted core |
-| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 mV |  | 221 mV |  | met | extracted core |
-| Phase margin of the replica-bias loop with the load gates as its load | at least 45 deg | 78.2 deg | 64.7 deg | 84.4 deg | met | extracted core |
-| Phase margin of the self-biased LO input stage | at least 45 deg | 92.7 deg | 90.2 deg | 95.3 deg | met | extracted core |
-| Replica bias and LO input bias within 1 % of final after a supply ramp | at most 10 us | 0.753 us | 0.719 us | 0.953 us | met | extracted core |
-| Model gain from operating points less transistor gain, 1.43 GHz | -1.5 to 1.5 dB | 0.408 dB | 0.847 dB | 0.182 dB | met | model |
-| Gain predicted from test mode less transistor gain, 1.43 GHz | -1.5 to 1.5 dB | 0.389 dB | 0.546 dB | 0.409 dB | met | model |
+| Whole mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF | at least 10 dB | 16.2 dB |  |  | met | four extracted blocks |
+| Conversion gain, 1.43 GHz RF, 20 MHz IF, every corner (extracted core) | at least 10 dB | 16.2 dB | 22.6 dB | 12.3 dB | met | four extracted blocks |
+| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF (extracted core) | -3 to 3 dB | 0.63 dB | 1.37 dB | 0.535 dB | met | four extracted blocks |
+| S11, worst over the three WMTS bands and both static quad states (extracted core) | at most -8 dB | -17.6 dB | -15 dB | -18.2 dB | met | four extracted blocks |
+| Supply power while mixing at 1.43 GHz | at most 28 mW | 12.7 mW |  |  | met | four extracted blocks |
+| Phase of the 20 MHz test-mode gain, LOPOL high against LOPOL low | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met | four extracted blocks |
+| Share of 30 mismatch samples whose test-mode gain times the switching factor reaches 9 dB (28 of 30) | at least 0.93 |  | 1 |  | met | four extracted blocks |
+| IF output DC offset, the worse LOPOL state, mean plus and minus 3 sigma, no trim | -25 to 25 mV |  | -16.1 to 16 mV |  | met | four extracted blocks |
+| Least Vds - Vdsat over sinks, common-gate devices and conducting switches | at least 50 mV |  | 223 mV |  | met | four extracted blocks |
+| Phase margin of the replica-bias loop with the load gates as its load | at least 45 deg | 78 deg | 64.6 deg | 84.3 deg | met | four extracted blocks |
+| Phase margin of the self-biased LO input stage | at least 45 deg | 92.2 deg | 89.2 deg | 95 deg | met | four extracted blocks |
+| Replica bias and LO input bias within 1 % of final after a supply ramp | at most 10 us | 0.78 us | 0.729 us | 0.917 us | met | four extracted blocks |
+| Model gain from operating points less transistor gain, 1.43 GHz | -1.5 to 1.5 dB | 0.424 dB | 1.11 dB | 0.182 dB | met | model |
+| Gain predicted from test mode less transistor gain, 1.43 GHz | -1.5 to 1.5 dB | 0.404 dB | 0.805 dB | 0.409 dB | met | model |
 | SSB noise figure, model estimate from .noise with the quad static | at most 14 dB | 10.3 dB |  |  | met (stretch) | model |
 | Two-tone IIP3 on the schematic, recorded by make iip3 | at least -12 dBm | -11.8 dBm |  |  | met (stretch) | schematic, make iip3 (runs/iip3.md) |
 | Gain with triode loads less gain with res_high_po loads of the same DC drop | reported | 4.28 dB |  |  | measured | schematic (resistor-load core against triode core) |
-| IF path -3 dB frequency in test mode, RF nodes to IF pins, keeps a 100 MHz IF within 1 dB | at least 200 MHz | 283 MHz | 308 MHz | 233 MHz | met | extracted core |
-| Conversion gain at 1.43 GHz with the LO at 0.15 V peak per side, mixing from the idle state | at least 10 dB | 16.3 dB | 22.9 dB | 12.3 dB | met | extracted core |
-| Conversion gain at 1.43 GHz with the LO at 0.6 V peak per side, mixing from the idle state | at least 10 dB | 16.3 dB | 22.8 dB | 12.4 dB | met | extracted core |
-| Lower quad gate over VDD from the end of a supply ramp, mixing mode, LO absent | at least 0.9 | 1 | 1 | 1 | met | extracted core |
+| IF path -3 dB frequency in test mode, RF nodes to IF pins, keeps a 100 MHz IF within 1 dB | at least 200 MHz | 280 MHz | 302 MHz | 231 MHz | met | four extracted blocks |
+| Conversion gain at 1.43 GHz with the LO at 0.15 V peak per side, mixing from the idle state | at least 10 dB | 16.2 dB | 22.7 dB | 12.2 dB | met | four extracted blocks |
+| Conversion gain at 1.43 GHz with the LO at 0.6 V peak per side, mixing from the idle state | at least 10 dB | 16.2 dB | 22.6 dB | 12.3 dB | met | four extracted blocks |
+| Lower quad gate over VDD from the end of a supply ramp, mixing mode, LO absent | at least 0.9 | 1 | 1 | 1 | met | four extracted blocks |
 <!-- end of results table -->
 
 The plots below are made by doc/plot_datasheet.py (`make plots`) from the
@@ -224,6 +224,25 @@ signoff/laimix.toml runs on every core while the four block configurations
 run one after another beside it on two, and each prints its wall and CPU
 time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
 of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
+The figures of one run, `.ci/run` on a clean clone of commit 341752a with an
+empty HOME and nothing else running, are given in the following table, from
+the time lines that it printed. Every configuration ran with its blocks
+extracted and ended SIGNOFF PASS.
+
+| Part of .ci/run | Wall time | CPU, user and system |
+|---|---|---|
+| unit tests (pytest) | 10 s, as pytest reports it | not timed alone, inside the total |
+| signoff run signoff/laimix_core.toml | 19 s | 0.4 core-minutes |
+| signoff run signoff/laimix_replica.toml | 13 s | 0.3 core-minutes |
+| signoff run signoff/laimix_lobuf.toml | 2 min 48 s | 3.5 core-minutes |
+| signoff run signoff/laimix_ifbuf.toml | 42 s | 0.9 core-minutes |
+| signoff run signoff/laimix.toml, beside the four above | 22 min 46 s | 134.7 core-minutes |
+| .ci/run in all | 23 min 0 s | 140.2 core-minutes |
+
+In signoff/laimix.toml the start-up bench is the longest: its four segments
+run side by side, and the bench took 10.3 to 10.9 minutes a corner in that
+run, so no single simulation run exceeded 11 minutes. The model bench took
+7.5 to 8.1 minutes a corner.
 
 ## 6. Open items
 
