@@ -79,9 +79,10 @@ iip3: setup
 # where the replica loop settles slowest, runs to 825 ns at the levels up to
 # its compression point
 COMPRESSION_LEVELS := -40,-30,-26,-23,-20,-17,-14,-11,-8,-5
-COMPRESSION        := signoff sim crossings/laimix_compression.toml compression --at pin=$(COMPRESSION_LEVELS)
-COMPRESSION_FAST   := $(COMPRESSION) --corner tt,ff_hot -j 8 --out build/compression
-COMPRESSION_COLD   := signoff sim crossings/laimix_compression.toml compression --at pin=-40,-30,-26,-23,-20,-17,-14 --corner ss_cold --at stop=825e-9 -j 8 --out build/compression_ss_cold
+COLD_LEVELS        := -40,-30,-26,-23,-20,-17,-14
+COMPRESSION        := signoff sim crossings/laimix_compression.toml compression -j 8
+COMPRESSION_FAST   := $(COMPRESSION) --at pin=$(COMPRESSION_LEVELS) --corner tt,ff_hot --out build/compression
+COMPRESSION_COLD   := $(COMPRESSION) --at pin=$(COLD_LEVELS) --corner ss_cold --at stop=825e-9 --out build/compression_ss_cold
 
 compression: layout runs/compression.md
 
