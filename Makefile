@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 space   := $(subst ,, )
 comma   := ,
 
-.PHONY: setup typical corners crossings replay_record iip3 compression datasheet_records signoff_record results_table
+.PHONY: setup typical ir_typical corners crossings replay_record iip3 compression datasheet_records signoff_record results_table
 .PHONY: fault_record plots test signoff replay pending layout layout_plot
 
 # Python packages that the project imports
@@ -22,6 +22,10 @@ setup:
 # mixer at the typical corner, gain and power
 typical: setup replay layout
 	$(SIM) mixer --corner tt
+
+# image-reject mode at the typical corner: gain, power and image rejection
+ir_typical: setup layout
+	signoff sim $(IR_CONFIG) irmixer irr --corner tt
 
 # every bench at every corner
 corners: replay layout
@@ -151,23 +155,26 @@ fault_record: layout
 plots: setup
 	python3 -m doc.plot_datasheet
 
-# every sign-off configuration: the whole mixer and each drawn block's own
+# every sign-off configuration: the whole mixer, each drawn block's own and
+# the image-reject mode's
 BLOCK_CONFIGS := signoff/laimix_core.toml signoff/laimix_replica.toml \
                  signoff/laimix_lobuf.toml signoff/laimix_ifbuf.toml
+IR_CONFIG     := signoff/laimix_ir.toml
 TIMED         := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
 # The whole mixer runs on every core while the four block configurations,
-# a few minutes in all, run one after another beside it on two. Each run's
-# log is printed whole when it ends, with its time line.
+# a few minutes in all, and then the image-reject mode run one after another
+# beside it on three. Each run's log is printed whole when it ends, with its
+# time line.
 test: setup layout
 	python3 -m pytest -q
 	@mkdir -p build/ci
 	@rm -f build/ci/*.log
 	@( $(TIMED) signoff run $(CONFIG) > build/ci/laimix.log 2>&1; echo $$? > build/ci/laimix.rc ) & \
 	status=0; \
-	for config in $(BLOCK_CONFIGS); do \
+	for config in $(BLOCK_CONFIGS) $(IR_CONFIG); do \
 	  log=build/ci/$$(basename $$config .toml).log; \
-	  $(TIMED) signoff run -j 2 $$config > $$log 2>&1 || status=1; \
+	  $(TIMED) signoff run -j 3 $$config > $$log 2>&1 || status=1; \
 	  echo "== signoff run $$config"; cat $$log; \
 	done; \
 	wait; \
@@ -176,7 +183,7 @@ test: setup layout
 	exit $$status
 
 signoff: layout
-	@for config in $(CONFIG) $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIG) $(BLOCK_CONFIGS) $(IR_CONFIG); do signoff run $$config || exit 1; done
 
 # replay devices follow the cell files
 replay:

@@ -19,6 +19,8 @@ REPLAYS = [
     ("replay_follower_sink", "cells/laimix_ifbuf.sp",   "XSFP"),
     ("replay_load",          "cells/laimix_load.sp",    "XLP"),
     ("replay_ota_output",    "cells/laimix_replica.sp", "XMIRROR_OUT"),
+    ("replay_switch_iq",     "cells/laimix_quad_iq.sp",  "XM1"),
+    ("replay_common_gate_iq", "cells/laimix_input_iq.sp", "XCGPI"),
 ]
 
 

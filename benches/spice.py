@@ -37,14 +37,20 @@ def deck_head(title, files):
     return "\n".join([title, *(f".include {path}" for path in files), ""])
 
 
-# schematics of the mixer's blocks, children first
+# schematics of each top cell's blocks, children first, and its top-level file
 BLOCK_FILES = ("laimix_input.sp", "laimix_quad.sp", "laimix_load.sp", "laimix_core.sp",
                "laimix_replica.sp", "laimix_lobuf.sp", "laimix_ifbuf.sp")
+IR_BLOCK_FILES = ("laimix_input_iq.sp", "laimix_quad_iq.sp", "laimix_load_iq.sp", "laimix_core_iq.sp",
+                  "laimix_replica.sp", "laimix_lobuf.sp", "laimix_lobuf_iq.sp", "laimix_ifpoly_iq.sp")
+DESIGNS = {
+    "laimix":    (BLOCK_FILES, "laimix.sp"),
+    "laimix_ir": (IR_BLOCK_FILES, "laimix_ir.sp"),
+}
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
-def missing_blocks(netlist):
+def missing_blocks(netlist, blocks=BLOCK_FILES):
     """Schematic files of the blocks that signoff's netlist does not hold.
 
     A configuration of one drawn block hands a bench that block alone, so
@@ -52,7 +58,7 @@ def missing_blocks(netlist):
     netlist defines any subcircuit that the file defines."""
     supplied = {name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text())}
     files = []
-    for name in BLOCK_FILES:
+    for name in blocks:
         path = ROOT / "cells" / name
         defined = {cell.lower() for cell in SUBCKT.findall(path.read_text())}
         if not defined:
@@ -62,15 +68,16 @@ def missing_blocks(netlist):
     return files
 
 
-def mixer_files():
-    """Models, cells and top level of a deck that holds the mixer."""
+def mixer_files(design="laimix"):
+    """Models, cells and top level of a deck that holds a top cell."""
     header, netlist, _ = environment()
-    return [header, netlist, *missing_blocks(netlist), ROOT / "cells" / "laimix.sp"]
+    blocks, top = DESIGNS[design]
+    return [header, netlist, *missing_blocks(netlist, blocks), ROOT / "cells" / top]
 
 
-def preamble(title):
-    """Title, models and cells of a bench deck, with the mixer's top level."""
-    return deck_head(title, [*mixer_files(), ROOT / "benches" / "fixture.sp"])
+def preamble(title, design="laimix"):
+    """Title, models and cells of a bench deck, with a top cell's top level."""
+    return deck_head(title, [*mixer_files(design), ROOT / "benches" / "fixture.sp"])
 
 
 def replay_preamble(title):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -20,7 +21,16 @@ RELEASE      = 1e-9
 # running mean over whole LO periods, so that the LO ripple drops out
 AVERAGED_PERIODS = 16
 
-NETS = ("vbl", "vbn", "vbcg", "lo_bias", "rfp", "rfn", "csp", "csn", "if_cm")
+
+@dataclass
+class Design:
+    name: str
+    ports: str           # the instance's nodes ahead of its cell name
+    sources: tuple       # static inputs beyond the supply and TEST
+    probes: str          # vectors saved, linearized and read
+    nets: dict           # recorded net and its expression
+    segments: tuple      # the runs
+
 
 # a net that settles near 0 V gets 0.1 mV, the simulator's resolution there
 BAND_FRACTION = 0.01
@@ -59,6 +69,69 @@ SEGMENTS = (
 )
 
 
+# laimix_ir settles its LO events within 0.13 us at every corner and its
+# ramps within 1.05 us, so its LO-present windows are shorter, and 16 points
+# an LO period hold the averaged nets within the band of 32.
+IR_SEGMENTS = (
+    Segment("ramp_nolo",  True,  None, None, RAMP, RAMP + 20e-6, 1, 20e-9),
+    Segment("ramp_lo",    True,  0.0,  None, RAMP, RAMP + periods(1.8e-6), 16, LO_PERIOD / 16),
+    Segment("lo_removal", False, 0.0,  periods(0.3e-6), periods(0.3e-6), periods(0.7e-6), 16, LO_PERIOD / 16),
+    Segment("lo_return",  False, periods(0.2e-6), None, periods(0.2e-6), periods(0.6e-6), 16, LO_PERIOD / 16),
+)
+
+
+# ---------------------------------------------------------------- designs
+
+LAIMIX = Design(
+    "laimix",
+    "vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol",
+    ("VPOL  lopol 0 0",),
+    "v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y) "
+    "v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.csn) v(ifp) v(ifn)",
+    {
+        "vbl":     "v(xdut.vbl)",
+        "vbn":     "v(xdut.vbn)",
+        "vbcg":    "v(xdut.vbcg)",
+        "lo_bias": "(v(xdut.lop_y) + v(xdut.lon_y)) / 2",
+        "rfp":     "v(rfp)",
+        "rfn":     "v(rfn)",
+        "csp":     "v(xdut.xcore.csp)",
+        "csn":     "v(xdut.xcore.csn)",
+        "if_cm":   "(v(ifp) + v(ifn)) / 2",
+    },
+    SEGMENTS,
+)
+
+# the LO bias of laimix_ir is that of its LO amplifiers, at the phase
+# chains' inputs, and that of the chains' own self-biased stages
+LAIMIX_IR = Design(
+    "laimix_ir",
+    "vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol sb",
+    ("VPOL  lopol 0 0", "VSB   sb    0 0"),
+    "v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn) "
+    "v(xdut.xlo.yip) v(xdut.xlo.yin) v(xdut.xlo.yqp) v(xdut.xlo.yqn) "
+    "v(rfp) v(rfn) v(xdut.xcore.cspi) v(xdut.xcore.cspq) v(xdut.xcore.csni) v(xdut.xcore.csnq) "
+    "v(ifp) v(ifn)",
+    {
+        "vbl":      "v(xdut.vbl)",
+        "vbn":      "v(xdut.vbn)",
+        "vbcg":     "v(xdut.vbcg)",
+        "lo_bias":  "(v(xdut.loip) + v(xdut.loin) + v(xdut.loqp) + v(xdut.loqn)) / 4",
+        "lo_chain": "(v(xdut.xlo.yip) + v(xdut.xlo.yin) + v(xdut.xlo.yqp) + v(xdut.xlo.yqn)) / 4",
+        "rfp":      "v(rfp)",
+        "rfn":      "v(rfn)",
+        "cspi":     "v(xdut.xcore.cspi)",
+        "cspq":     "v(xdut.xcore.cspq)",
+        "csni":     "v(xdut.xcore.csni)",
+        "csnq":     "v(xdut.xcore.csnq)",
+        "if_cm":    "(v(ifp) + v(ifn)) / 2",
+    },
+    IR_SEGMENTS,
+)
+
+DESIGNS = {design.name: design for design in (LAIMIX, LAIMIX_IR)}
+
+
 def lo_sources(segment):
     """LO per side through 50 ohm. A removal adds a cancelling sine from the
     removal time, which is exact because it falls on a whole period."""
@@ -76,7 +149,7 @@ def lo_sources(segment):
     return "\n".join(lines)
 
 
-def deck(segment):
+def deck(segment, design=LAIMIX):
     if segment.ramp:
         supply = [f"VDD   vdd   0 pwl(0 0 {RAMP:.9g} {{vdd}})",
                   f"IREF  0     iref pwl(0 0 {RAMP:.9g} 100u)",
@@ -88,12 +161,11 @@ def deck(segment):
                   f"VTEST test  0 pwl(0 {{vdd}} {RELEASE:.9g} {{vdd}} {RELEASE + 100e-12:.9g} 0)"]
         start = ""
     step = LO_PERIOD / segment.samples
-    nets = ("v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.lop_y) v(xdut.lon_y) "
-            "v(rfp) v(rfn) v(xdut.xcore.csp) v(xdut.xcore.csn) v(ifp) v(ifn)")
+    width = max(len(net) for net in design.nets)
     return "\n".join([
-        spice.deck_head(f"* laimix start-up segment {segment.name}", spice.mixer_files()),
+        spice.deck_head(f"* {design.name} start-up segment {segment.name}", spice.mixer_files(design.name)),
         *supply,
-        "VPOL  lopol 0 0",
+        *design.sources,
         lo_sources(segment),
         "",
         "* RF ports at 0 V through the board DC blocks",
@@ -102,7 +174,7 @@ def deck(segment):
         "CBRFP rfbp rfp  100p",
         "CBRFN rfbn rfn  100p",
         "",
-        "XDUT vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol laimix",
+        f"XDUT {design.ports} {design.name}",
         "",
         "* next IF stage and tester pins",
         "CLIFP ifp 0 1p",
@@ -120,19 +192,11 @@ def deck(segment):
         "* the ramp with the LO, and takes about a third of the time points.",
         "option reltol=1e-3",
         "",
-        f"save {nets}",
+        f"save {design.probes}",
         f"tran {step:.6g} {segment.stop:.9g} 0 {segment.max_step:.6g} {start}",
-        f"linearize {nets}",
-        "let vbl     = v(xdut.vbl)",
-        "let vbn     = v(xdut.vbn)",
-        "let vbcg    = v(xdut.vbcg)",
-        "let lo_bias = (v(xdut.lop_y) + v(xdut.lon_y)) / 2",
-        "let rfp     = v(rfp)",
-        "let rfn     = v(rfn)",
-        "let csp     = v(xdut.xcore.csp)",
-        "let csn     = v(xdut.xcore.csn)",
-        "let if_cm   = (v(ifp) + v(ifn)) / 2",
-        f"wrdata startup_{segment.name}.txt {' '.join(NETS)}",
+        f"linearize {design.probes}",
+        *(f"let {net:<{width}} = {expression}" for net, expression in design.nets.items()),
+        f"wrdata startup_{segment.name}.txt {' '.join(design.nets)}",
         ".endc",
         "",
         ".end",
@@ -160,14 +224,14 @@ def settling(time, wave, origin, finish, width):
     return final, settle
 
 
-def measure(segment, path):
-    record = read_record(path, ["time", *NETS])
+def measure(segment, path, nets=tuple(LAIMIX.nets)):
+    record = read_record(path, ["time", *nets])
     time = record["time"]
     width = AVERAGED_PERIODS * segment.samples
     averaged = AVERAGED_PERIODS * LO_PERIOD
     finish = time[-1] + (time[1] - time[0])
     figures, worst, short = {}, 0.0, []
-    for net in NETS:
+    for net in nets:
         final, settle = settling(time, record[net], segment.origin, finish, width)
         figures[f"{segment.name}_{net}_v"] = final
         figures[f"settle_{segment.name}_{net}_us"] = settle * 1e6
@@ -181,16 +245,16 @@ def measure(segment, path):
     return figures, short
 
 
-def main():
-    decks = {f"startup_{segment.name}": deck(segment) for segment in SEGMENTS}
+def main(design=LAIMIX):
+    decks = {f"startup_{segment.name}": deck(segment, design) for segment in design.segments}
     results = spice.run_side_by_side(decks)
     _, _, folder = spice.environment()
 
     figures, worst, unsettled = {}, 0.0, []
-    for segment in SEGMENTS:
+    for segment in design.segments:
         if f"startup_{segment.name}" not in results:
             raise spice.SimulationError(f"{segment.name}: no run")
-        segment_figures, short = measure(segment, folder / f"startup_{segment.name}.txt")
+        segment_figures, short = measure(segment, folder / f"startup_{segment.name}.txt", tuple(design.nets))
         figures.update(segment_figures)
         worst = max(worst, segment_figures[f"settle_{segment.name}_us"])
         unsettled += [f"{segment.name}:{net}" for net in short]
@@ -204,5 +268,16 @@ def main():
     print(f"settle_us = {worst:.6g}")
 
 
+def arguments(argv):
+    """The design named by --design, laimix by default."""
+    if "--design" not in argv:
+        return LAIMIX
+    index = argv.index("--design") + 1
+    if index >= len(argv) or argv[index] not in DESIGNS:
+        raise SystemExit(f"startup: --design takes one of {', '.join(DESIGNS)}")
+    return DESIGNS[argv[index]]
+
+
 if __name__ == "__main__":
-    spice.entry("startup", main)
+    chosen = arguments(sys.argv[1:])
+    spice.entry("startup", lambda: main(chosen))

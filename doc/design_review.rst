@@ -331,3 +331,76 @@ cases are those of the review.
        README listed runs/iip3_attempts.md twice.
      - Corrected.
      - Reading of cells/laimix_load.sp and README section 7.
+
+5. Review of the plan beyond the specification
+----------------------------------------------
+
+The plan of the image-reject mode (laimix_ir) was reviewed before its first
+cut. The findings and what covers each in this project are listed in the
+following table; the failing cases are those of the review. The rows named
+here are those of signoff/laimix_ir.toml, and a row that the first cut does
+not meet stands in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R28
+     - serious
+     - A four-stage LO polyphase straight at LOP/LON leaves about 40 mV at
+       each phase chain's input at ss_cold with 0.15 V at the pins, where
+       laimix's own chain stops mixing.
+     - laimix_lobuf_iq amplifies the LO on each side ahead of its polyphase,
+       linearly (doc/failures.rst, notes 23 and 24), and a phase amplifier
+       after each polyphase output lifts the LO again ahead of its chain.
+     - irlodrive bench (ir_lo_drive, least amplitude at LOIP, LOIN, LOQP and
+       LOQN at 508, 591, 1410 and 1532 MHz) and irmixer bench (ir_lorange),
+       at every corner.
+   * - R29
+     - serious
+     - An SB transmission gate in one path only costs 3 to 13 dB of image
+       rejection through its series resistance.
+     - laimix_ifpoly_iq carries a straight and a crossed switch pair in both
+       paths, the I path's held straight, so both paths see the same
+       resistance.
+     - irr bench (ir_irr, ir_irr_sb) at every corner, irryield bench
+       (ir_irr_yield) over 30 samples at ss_cold.
+   * - R30
+     - serious
+     - An image read a few MHz away from the row's IF misreads the filter.
+     - The irr bench reads the wanted and the image tone in separate runs at
+       exactly the same IF, over whole periods of every tone
+       (benches/image.py).
+     - tests/test_image.py: an ideal receiver of known filter response
+       (tests/decks/ideal_image_reject.sp) reads within 0.2 dB of its
+       formula, and the image read at a 25 MHz IF differs by more than 1 dB.
+   * - R31
+     - serious
+     - The gain budget counted 6 dB of polyphase combining where a passive
+       polyphase gives at most 3 dB, and DC gain after the followers breaks
+       the offset row.
+     - The IF polyphase's impedance rises from stage to stage, and the output
+       stage has no DC gain after the followers.
+     - irmixer bench (ir_gain_1430 at ff_hot), irtestmode bench (ir_offset
+       over 30 samples at ss_cold).
+   * - R32
+     - minor
+     - Four polyphase stages with poles on the band edges hold only 30 to
+       33.5 dB over the RC spread of the corners and crossings.
+     - The IF polyphase's poles are spread from about 15 to 130 MHz.
+     - irr bench at every corner; the crossings of laimix_ir are not run at
+       the first cut.
+   * - R33
+     - minor
+     - Two phase chains driven 3 % apart in amplitude came out 0.8 to 1.2
+       degrees apart at ss_cold.
+     - The LO polyphase drives the four chains through four matched phase
+       amplifiers, whose outputs lie 180 to 510 mV over the corners and LO
+       range, well above the levels of the failing case, and the 1.5 degree
+       LO budget covers amplitude matching.
+     - irryield bench (ir_irr_yield, 30 mismatch samples at ss_cold).

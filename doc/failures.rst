@@ -249,3 +249,62 @@ procedures that had moved, and signoff/laimix_core.toml failed its faults
 check on a clean clone. The patch now erases the dummy's gate tie in place,
 next to the quad rows. The faulted layout fails LVS with one more
 nfet_01v8_lvt than the schematic has, gated by GP.
+
+22. Named runs of an image-reject deck all ran alike
+----------------------------------------------------
+
+The first decks of laimix_ir looped over run names such as 1430_300 and
+compared them with ``if $run = 1430_300`` to set each run's parameters.
+ngspice reads both sides of such a comparison as numbers, so a name that is
+not a number never matched, every run kept the deck's defaults, and the
+measurement test's image run read the wanted tone again. A name given with
+``set name = 1430_300`` was cut to 1430 as well, so two runs wrote the same
+record. The decks now loop over run numbers, and each run sets its record's
+name as a quoted string (``set name = "1430_300"``). The known-answer test of
+the image measurement runs its four cases as four written-out analyses.
+
+23. A limiting LO amplifier ahead of the polyphase skewed the quadrature
+------------------------------------------------------------------------
+
+The first laimix_lobuf_iq amplified the LO on each side with two inverters
+that limited with 0.15 V at the pins, and fed the four-stage polyphase with
+a square wave. A harmonic made ahead of the polyphase leaves it in the phase
+order of the fundamental, not that of a square wave of the four phases, so
+the third harmonic (at 1524 MHz for a 508 MHz LO, inside the network's band)
+and the common-mode second harmonic moved the chains' crossings differently
+on I and Q. The quad gates were 9 degrees out of quadrature at a 508 MHz LO
+and 2 degrees at 591 MHz, and the image rejection at tt was 22 dB. An ideal
+linear amplifier in its place gave 0.05 degrees. The LO amplifier is now a
+single linear self-biased inverter that drives the polyphase to 0.15 to
+0.3 V, and a copy of the chain's input stage after each polyphase output
+(laimix_lopamp) lifts the LO back above 180 mV at the chain inputs. Its
+distortion is alike on all four phases and costs no quadrature. The gates
+are now within 0.55 degrees of quadrature at 508 to 1532 MHz at the three
+corners (scratch runs of the LO path in the whole laimix_ir).
+
+24. Second harmonic of the LO amplifiers at ss_cold
+---------------------------------------------------
+
+With linear LO amplifiers, ss_cold still showed 3 degrees of quadrature
+error at a 508 MHz LO. The self-biased inverters run lopsided there, and
+their outputs carried 23 % of second harmonic in common mode. After the
+polyphase, the phase amplifiers' own even-order curvature mixed it with the
+LO into the fundamental, with opposite signs on I and Q. A self-loaded and a
+cross-coupled inverter on each amplifier output, 0.35 of its width, load
+the common mode and leave the differential LO alone. The second harmonic
+fell to 9 % and the error to 0.6 degrees, for 2 mW at tt with a 1.41 GHz LO.
+
+25. Image readings moved from one window to the next
+----------------------------------------------------
+
+The first irr runs of the finished LO path were refused by their own
+settling test: the 20 MHz image reading moved by up to 3 dB between windows
+25 ns apart. Three causes were found. A 20 ps step drew the LO edges coarsely
+enough that the reading changed by 1 dB with reltol (1e-3 to 1e-4); a 10 ps
+step at reltol 1e-3 reads within 0.1 dB of reltol 1e-5 at tt for 10 % more
+time. The sum tones at the IF pins (2 LO plus and minus the IFs, about 1.3 mV
+in the 611 MHz band, four times the image) leaked into the fit through the
+trapezoidal weights of uneven steps, and are now fitted and dropped
+(benches/image.py, with a test on uneven steps). A quadratic drift left part
+of the AC-coupled output's decay in a one-period window, and the drift is
+now cubic. At tt the readings now move by less than 0.2 dB over 25 ns.

@@ -197,10 +197,12 @@ last line is the verdict, and only SIGNOFF PASS is signed off. The
 configurations are signoff/laimix.toml (every row of the specification, on
 the four extracted blocks) and one for each drawn block
 (signoff/laimix_core.toml, laimix_replica.toml, laimix_lobuf.toml and
-laimix_ifbuf.toml). Items that are not met stand in signoff/pending
+laimix_ifbuf.toml), and signoff/laimix_ir.toml holds the image-reject mode
+(section 6). Items that are not met stand in signoff/pending
 (`make pending`), and a configuration with any of them ends SIGNOFF OPEN.
 
-Other targets: `make layout` draws the four blocks, `make corners` runs
+Other targets: `make layout` draws the four blocks, `make ir_typical` runs
+the gain and image-rejection benches of laimix_ir at typical, `make corners` runs
 every bench at every locked corner, `make crossings` runs the crossing
 corners of crossings/laimix_crossings.toml outside CI, `make replay_record`
 reruns the IF offset samples with and without the replay deck
@@ -221,8 +223,8 @@ datasheet pictures.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. There
 signoff/laimix.toml runs on every core while the four block configurations
-run one after another beside it on two, and each prints its wall and CPU
-time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
+and then signoff/laimix_ir.toml run one after another beside it on three,
+and each prints its wall and CPU time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
 of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
 The figures of one run, `.ci/run` on a clean clone of commit 341752a with an
 empty HOME and nothing else running, are given in the following table, from
@@ -244,17 +246,127 @@ run side by side, and the bench took 10.3 to 10.9 minutes a corner in that
 run, so no single simulation run exceeded 11 minutes. The model bench took
 7.5 to 8.1 minutes a corner.
 
-## 6. Open items
+## 6. Image-reject mode (laimix_ir)
+
+laimix_ir is a sibling top cell that rejects the image of the wanted
+channel. With the LO at RF minus IF, the image of the 608 to 614 MHz band
+lies 2 IF below it, at 568 to 574 MHz for a 20 MHz IF, inside the UHF
+television band. The RF current of each common-gate device is split between
+an I quad and a Q quad, the LO is split into four phases 90 degrees apart,
+and a polyphase filter at the IF adds the two paths so that the wanted
+sideband passes and the image cancels. It reuses laimix's replica bias and
+LO phase chain unchanged, and laimix itself does not change. This is its
+first cut: every block is a transistor-level schematic, none is drawn yet,
+and the wires between blocks are estimated loads in cells/laimix_ir.sp.
+
+```
+                 IREF                          TEST LOPOL SB
+                  |                              |    |   |
+          +----------------+        +-------------------------------+
+          | laimix_replica |        |        laimix_lobuf_iq        |
+          +----------------+ LOP -->| LO amplifier, common-mode load |
+            VBN VBCG VBL     LON -->| 4-stage RC polyphase, 4 phase |
+                                    | amplifiers, 4 phase chains,   |
+                                    | override decode               |
+                                    +-------------------------------+
+                                       GIP GIN           GQP GQN
+                                        |                  |
+RFP, RFN --> laimix_input_iq --+--> I quad --> I loads --+ OUTIP, OUTIN
+             (CG halves)       +--> Q quad --> Q loads --+ OUTQP, OUTQN
+                                                         |
+                                  +---------------------------------+
+                      SB, TEST -->|        laimix_ifpoly_iq         |--> IFP, IFN
+                                  | SB switch pairs, followers,     |--> ATP, ATN
+                                  | 4-stage RC polyphase, AC-coupled |
+                                  | output stage, tester gates      |
+                                  +---------------------------------+
+```
+
+The blocks are listed in the following table.
+
+| Block | File | Contents |
+|---|---|---|
+| Split input | cells/laimix_input_iq.sp | each common-gate device of laimix_input as two 120 / 0.15 um halves with a common source and gate, the sinks of laimix_input |
+| Quads | cells/laimix_quad_iq.sp | nfet_01v8_lvt switches of half the laimix width (32 / 0.15 um), two instances |
+| Loads | cells/laimix_load_iq.sp | the laimix triode load at half the width (80 / 2.5 um), two instances |
+| Core | cells/laimix_core_iq.sp | the three above, with estimated wire loads |
+| LO buffer | cells/laimix_lobuf_iq.sp | per side a linear self-biased LO amplifier, a common-mode load on its outputs, a four-stage RC polyphase with poles at 508, 734, 1060 and 1532 MHz, four phase amplifiers, four laimix_lophase chains and the override decode |
+| IF polyphase | cells/laimix_ifpoly_iq.sp | SB switch pairs in both paths, four lvt followers at 0.5 mA, a four-stage RC polyphase with poles at 16, 32, 63 and 125 MHz whose impedance doubles a stage, a PMOS pair with 3 kohm loads AC-coupled to two followers, laimix_ifbuf's transmission gates |
+| Top level | cells/laimix_ir.sp | laimix_ir and the estimated loads of the wires between blocks |
+
+The LO amplifier ahead of the LO polyphase is linear, because a harmonic
+made there leaves the network in the wrong phase order and the chains turn
+it into quadrature error. The LO is brought back above the chains' working
+level by a phase amplifier after each polyphase output, where distortion is
+alike on all four phases (doc/failures.rst, notes 23 and 24).
+
+laimix_ir has the ports of laimix (section 2) and one more static CMOS
+input, SB, in the order `VDD VSS RFP RFN LOP LON IFP IFN ATP ATN IREF TEST
+LOPOL SB`. Its modes are given in the following table. The quad not under
+test has both gates high, so its current flows as common mode only, and with
+no LO in mixing mode every quad gate rests high.
+
+| TEST | SB | LOPOL | I quad | Q quad | IF |
+|---|---|---|---|---|---|
+| 0 | 0 | x | LO, 0 degrees | LO, 90 degrees | channel above the LO (LO = RF - IF) |
+| 0 | 1 | x | LO, 0 degrees | LO, 90 degrees | channel below the LO (LO = RF + IF) |
+| 1 | 0 | 0 / 1 | static, LOPOL state | both gates high | I path, sign by LOPOL |
+| 1 | 1 | 0 / 1 | both gates high | static, LOPOL state | Q path, sign by LOPOL |
+
+The rows of laimix_ir are held in signoff/laimix_ir.toml, with its corners
+and main function locked in signoff/laimix_ir.limits.toml. Image rejection
+is read as the gain of the wanted tone over that of the image, each in its
+own run at exactly the same IF, over whole IF periods at the IF pins
+(benches/image.py), and tests/test_image.py checks the reading against an
+ideal filter of known response. The results below come from `signoff run -j 4 signoff/laimix_ir.toml` on
+the working tree just before it was committed, with every block simulated
+from its schematic (the netlists listed in that run were the cells/*.sp
+files above).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Image-reject mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF, SB low (`ir_function_typical`) | at least 10 dB | 23.8 dB |  |  | met on the schematic |
+| Image-reject mixer: conversion gain, 1.43 GHz RF, 20 MHz IF, SB low, every corner (`ir_gain_1430`) | at least 10 dB | 23.8 dB | 31.1 dB | 18 dB | met on the schematic |
+| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF, SB low (`ir_gain_flatness`) | -3 to 3 dB | 0.326 dB | 1.21 dB | 0.233 dB | met on the schematic |
+| Image rejection, worse of the 611 MHz and 1.43 GHz bands at 20, 60 and 100 MHz IF, SB low (`ir_irr`) | at least 30 dB | 33.6 dB | 31.3 dB | 31.3 dB | met on the schematic |
+| Image rejection as ir_irr with SB high and the LO at RF + IF (`ir_irr_sb`) | at least 30 dB | 35 dB | 32.5 dB | 32.6 dB | met on the schematic |
+| Share of 30 mismatch samples with image rejection of at least 25 dB, 1.43 GHz, 20 MHz IF (`ir_irr_yield`) | at least 0.93  |  | 0.71 (20 of the 28 samples that settled) |  | open, signoff/pending |
+| S11 over the three bands in test mode, worst of every TEST, SB and LOPOL state (`ir_s11`) | at most -8 dB | -19 dB | -15.4 dB | -20.3 dB | met on the schematic |
+| Supply power while mixing, 1.43 GHz, 0.3 V LO (`ir_power`) | at most 28 mW | 25.3 mW |  |  | met on the schematic |
+| Conversion gain at 1.43 GHz, the lesser with the LO at 0.15 and 0.6 V peak per side (`ir_lorange`) | at least 10 dB | 23.7 dB | 31 dB | 18 dB | met on the schematic |
+| Least Vds - Vdsat over sinks, common-gate halves and conducting switches, every state (`ir_headroom`) | at least 50 mV |  | 226 mV |  | met on the schematic |
+| IF output DC offset in test mode, the worse LOPOL and SB state, mean plus and minus 3 sigma (`ir_offset`) | -25 to 25 mV |  | -8.1 to 9.3 mV |  | met on the schematic |
+| Bias, LO bias and core nets within 1 % of final after a supply ramp, LO present and absent (`ir_startup`) | at most 10 us | 0.883 us | 1.02 us | 0.945 us | met on the schematic |
+| Phase of the 20 MHz test-mode gain, LOPOL high against low, the SB state farther from 180 (`ir_lopol_flip`) | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met on the schematic |
+| Least LO peak amplitude at a phase chain's input, 0.15 V peak per side, 508 to 1532 MHz (`ir_lo_drive`) | at least 150 mV | 258 mV | 182 mV | 235 mV | met on the schematic |
+
+Rows that are not met stand in signoff/pending with their best figures.
+`make ir_typical` runs the gain and image-rejection benches at typical.
+
+## 7. Open items
 
 What is not met or not built yet stands in signoff/pending, which CI prints.
-At this commit the list is empty: every row of the specification is built
-and met, the stretch rows included.
+Every row of the specification is built and met on laimix, the stretch rows
+included. The open items are those of the image-reject mode's first cut:
 
-## 7. Documents
+- ir_irr_yield: at ss_cold 20 of the 28 mismatch samples that settled
+  reach 25 dB of image rejection, against a share of 0.93. The I and Q
+  paths' gains differ by up to 1.5 dB across samples, and already by 0.8 dB
+  at the quads' common sources, so the common-gate halves and quads of the
+  core set it, against the plan's 0.25 dB. Two samples were refused by the
+  bench's settling test, so the row is not measured in full either.
+- The CI budget: signoff/laimix_ir.toml takes about 77 core-minutes against
+  the 45 that it was given, so .ci/run goes over its 180 core-minutes. The
+  yield's 60 mixing runs at ss_cold take about 35, start-up 33 and image
+  rejection 13.
+- None of laimix_ir's blocks is drawn yet.
+
+## 8. Documents
 
 - doc/datasheet.rst: the datasheet.
 - doc/design_review.rst: the plan's review findings and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
+- tests/test_image.py and tests/decks/ideal_image_reject.sp: the image-rejection reading against an ideal filter of known response.
 - runs/crossings: the crossing runs, one record a corner and bench, on the four extracted blocks.
 - runs/compression.md: the input 1 dB compression point at 1.43 GHz at the three locked corners, on transistors.
 - runs/replay_independence.md: IF offset samples with and without the replay deck.
