@@ -350,11 +350,15 @@ Every row of the specification is built and met on laimix, the stretch rows
 included. The open items are those of the image-reject mode's first cut:
 
 - ir_irr_yield: at ss_cold 20 of the 28 mismatch samples that settled
-  reach 25 dB of image rejection, against a share of 0.93. The I and Q
-  paths' gains differ by up to 1.5 dB across samples, and already by 0.8 dB
-  at the quads' common sources, so the common-gate halves and quads of the
-  core set it, against the plan's 0.25 dB. Two samples were refused by the
-  bench's settling test, so the row is not measured in full either.
+  reach 25 dB of image rejection, against a share of 0.93. In test mode
+  the I and Q paths' gains differ by up to 1.4 dB across samples, against
+  the plan's 0.25 dB, while the common-gate halves split the RF current
+  within 0.05 dB. Their threshold mismatch moves each path's DC current by
+  about 2 %, and the half-width triode loads, about 90 mV from saturation at
+  ss_cold with one VBL for both paths, turn that into drops 30 to 60 mV
+  apart and load resistances up to 1.4 dB apart (scratch runs of six
+  mismatch samples in test mode). Two samples were refused by the bench's
+  settling test, so the row is not measured in full either.
 - The CI budget: signoff/laimix_ir.toml takes about 77 core-minutes against
   the 45 that it was given, so .ci/run goes over its 180 core-minutes. The
   yield's 60 mixing runs at ss_cold take about 35, start-up 33 and image

@@ -13,7 +13,7 @@ The run is given in the following table.
 
 | Item | Value |
 |---|---|
-| Commit | 20c07b18fd97cd29be94d169b79eb74c174ae129 (with uncommitted changes) |
+| Commit | 166b9e5e745ff3e51b930b55eceafa73a9233dd5 (clean) |
 | Corner | tt, 1.8 V, 27 C |
 | Netlists | laimix_core; laimix_replica; laimix_lobuf; laimix_ifbuf (schematic) |
 | Command | `signoff sim crossings/laimix_iip3.toml twotone --corner tt --schematic --out build/iip3` |
@@ -53,12 +53,19 @@ contents at the time of the run.
 |---|---|
 | cells/laimix.sp | 2a7ed5599cedae44c720bad8aa18bca36c2265b359296b986a4f2889708c3030 |
 | cells/laimix_core.sp | 8b23384ac591213b15b5e80040a326e006468191921657a3f56888fc5f2f0aa1 |
+| cells/laimix_core_iq.sp | 46cfdd1fbba00bf755ddee37f88a781fb2640524b2e802721f941dee5e123b2e |
 | cells/laimix_core_res.sp | 10a15f2c66c73b8ebc7e8fac1a584ba49e96976525bb17a393821e18578b48f4 |
 | cells/laimix_ifbuf.sp | cae03180dbcb106572072b99ee812834acc4e600f6ec7d69845ce78fb53bc51a |
+| cells/laimix_ifpoly_iq.sp | d8cf5121e45485cb4e7faf4cc35d7efad0c54a7e3fc6bf81a9f4b1eb2a4f9f2b |
 | cells/laimix_input.sp | 85f96414f484b4ae26f34ba615da5c9cd4fb994330916f07e4bf20edd16a2019 |
+| cells/laimix_input_iq.sp | 44ad165d587f5fc5b7b74bdca7c532e1cb0ea2ad777d5eb0db107826ee363594 |
+| cells/laimix_ir.sp | 320652f8d6b9f753f047c2d9bf8237bc6651c4fbd75e6249a6f10b2186a23e0f |
 | cells/laimix_load.sp | ac0cf5646b6020a6990f80abbd47e9759deb31efdcc2eb5a109288adb10b70cb |
+| cells/laimix_load_iq.sp | 0ba5f153e48767d0c87c07518907e5e2442bf4af759edf13ca1363ec8c752dd5 |
 | cells/laimix_lobuf.sp | 2685e935241afc9ba88e6e66d1e10fa3bed9b847a886f48906556620c106e25c |
+| cells/laimix_lobuf_iq.sp | 67da64210496cda4860943c3f52e8299ac33a745a1be0ed9178fe620786ad212 |
 | cells/laimix_quad.sp | 9949e1d9d13d5504eb8bc5d0bdae65ba20748c9856490b25ed44e3acab86419a |
+| cells/laimix_quad_iq.sp | b447de56ed6530af2dba30c710e7f9c3f93e87e1b6193b44f520276a1222d674 |
 | cells/laimix_replica.sp | 936cb4663d3e4b44bac925e4127d77d30ea550027a8ecb466ecbfb02115379d2 |
 | benches/tb_twotone.sp | 2b0e306e26f7607d0986c99f2a1b388ca2ee72a7dac4ce6790773dd823013044 |
 | benches/fixture.sp | 01f8a41c000a199abe2c063ed25b8d07438172a3fca1ef7e8c1a99e351046945 |
@@ -68,8 +75,8 @@ contents at the time of the run.
 ## 4. Machine-readable lines
 
 ```iip3-record
-commit = 20c07b18fd97cd29be94d169b79eb74c174ae129
-dirty = yes
+commit = 166b9e5e745ff3e51b930b55eceafa73a9233dd5
+dirty = no
 corner = tt
 conditions = tt, 1.8 V, 27 C
 netlist = c34b3bb50a9ceb06be26fc8ae459111cff6e08d30f3173088cf92249e714fcc0 laimix_core
@@ -85,12 +92,19 @@ fundamental_slope = 1.0311
 floor_margin_db = 21.5445
 sha256 = 2a7ed5599cedae44c720bad8aa18bca36c2265b359296b986a4f2889708c3030 cells/laimix.sp
 sha256 = 8b23384ac591213b15b5e80040a326e006468191921657a3f56888fc5f2f0aa1 cells/laimix_core.sp
+sha256 = 46cfdd1fbba00bf755ddee37f88a781fb2640524b2e802721f941dee5e123b2e cells/laimix_core_iq.sp
 sha256 = 10a15f2c66c73b8ebc7e8fac1a584ba49e96976525bb17a393821e18578b48f4 cells/laimix_core_res.sp
 sha256 = cae03180dbcb106572072b99ee812834acc4e600f6ec7d69845ce78fb53bc51a cells/laimix_ifbuf.sp
+sha256 = d8cf5121e45485cb4e7faf4cc35d7efad0c54a7e3fc6bf81a9f4b1eb2a4f9f2b cells/laimix_ifpoly_iq.sp
 sha256 = 85f96414f484b4ae26f34ba615da5c9cd4fb994330916f07e4bf20edd16a2019 cells/laimix_input.sp
+sha256 = 44ad165d587f5fc5b7b74bdca7c532e1cb0ea2ad777d5eb0db107826ee363594 cells/laimix_input_iq.sp
+sha256 = 320652f8d6b9f753f047c2d9bf8237bc6651c4fbd75e6249a6f10b2186a23e0f cells/laimix_ir.sp
 sha256 = ac0cf5646b6020a6990f80abbd47e9759deb31efdcc2eb5a109288adb10b70cb cells/laimix_load.sp
+sha256 = 0ba5f153e48767d0c87c07518907e5e2442bf4af759edf13ca1363ec8c752dd5 cells/laimix_load_iq.sp
 sha256 = 2685e935241afc9ba88e6e66d1e10fa3bed9b847a886f48906556620c106e25c cells/laimix_lobuf.sp
+sha256 = 67da64210496cda4860943c3f52e8299ac33a745a1be0ed9178fe620786ad212 cells/laimix_lobuf_iq.sp
 sha256 = 9949e1d9d13d5504eb8bc5d0bdae65ba20748c9856490b25ed44e3acab86419a cells/laimix_quad.sp
+sha256 = b447de56ed6530af2dba30c710e7f9c3f93e87e1b6193b44f520276a1222d674 cells/laimix_quad_iq.sp
 sha256 = 936cb4663d3e4b44bac925e4127d77d30ea550027a8ecb466ecbfb02115379d2 cells/laimix_replica.sp
 sha256 = 2b0e306e26f7607d0986c99f2a1b388ca2ee72a7dac4ce6790773dd823013044 benches/tb_twotone.sp
 sha256 = 01f8a41c000a199abe2c063ed25b8d07438172a3fca1ef7e8c1a99e351046945 benches/fixture.sp
