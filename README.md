@@ -226,25 +226,30 @@ signoff/laimix.toml runs on every core while the four block configurations
 and then signoff/laimix_ir.toml run one after another beside it on three,
 and each prints its wall and CPU time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
 of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
-The figures of one run, `.ci/run` on a clean clone of commit 341752a with an
+The figures of one run, `.ci/run` on a clean clone of commit c30997d with an
 empty HOME and nothing else running, are given in the following table, from
-the time lines that it printed. Every configuration ran with its blocks
-extracted and ended SIGNOFF PASS.
+the time lines that it printed. signoff/laimix.toml and the four block
+configurations ran with their blocks extracted and ended SIGNOFF PASS, and
+signoff/laimix_ir.toml ended SIGNOFF OPEN with only its pending row open.
 
 | Part of .ci/run | Wall time | CPU, user and system |
 |---|---|---|
-| unit tests (pytest) | 10 s, as pytest reports it | not timed alone, inside the total |
-| signoff run signoff/laimix_core.toml | 19 s | 0.4 core-minutes |
+| unit tests (pytest) | 12 s, as pytest reports it | not timed alone, inside the total |
+| signoff run signoff/laimix_core.toml | 19 s | 0.5 core-minutes |
 | signoff run signoff/laimix_replica.toml | 13 s | 0.3 core-minutes |
-| signoff run signoff/laimix_lobuf.toml | 2 min 48 s | 3.5 core-minutes |
-| signoff run signoff/laimix_ifbuf.toml | 42 s | 0.9 core-minutes |
-| signoff run signoff/laimix.toml, beside the four above | 22 min 46 s | 134.7 core-minutes |
-| .ci/run in all | 23 min 0 s | 140.2 core-minutes |
+| signoff run signoff/laimix_lobuf.toml | 1 min 43 s | 3.7 core-minutes |
+| signoff run signoff/laimix_ifbuf.toml | 28 s | 0.9 core-minutes |
+| signoff run signoff/laimix_ir.toml, after the four above | 32 min 59 s | 86.1 core-minutes |
+| signoff run signoff/laimix.toml, beside the five above | 26 min 7 s | 139.4 core-minutes |
+| .ci/run in all | 35 min 58 s | 231.2 core-minutes |
 
-In signoff/laimix.toml the start-up bench is the longest: its four segments
-run side by side, and the bench took 10.3 to 10.9 minutes a corner in that
-run, so no single simulation run exceeded 11 minutes. The model bench took
-7.5 to 8.1 minutes a corner.
+This run is over the budgets of CI: 231 of 180 core-minutes and 36 of 30
+minutes of wall time, because laimix_ir takes 86 core-minutes against its
+45 (section 7). The longest single simulation run was a start-up segment of
+signoff/laimix.toml (the LO-present ramp at tt), 13.4 minutes beside
+laimix_ir's runs, against 12 minutes a run; alone it took at most 11 minutes
+in the run of commit 341752a. laimix_ir's longest was its image-rejection
+deck at tt, 10.6 minutes for its eight mixing runs.
 
 ## 6. Image-reject mode (laimix_ir)
 
@@ -318,10 +323,11 @@ and main function locked in signoff/laimix_ir.limits.toml. Image rejection
 is read as the gain of the wanted tone over that of the image, each in its
 own run at exactly the same IF, over whole IF periods at the IF pins
 (benches/image.py), and tests/test_image.py checks the reading against an
-ideal filter of known response. The results below come from `signoff run -j 4 signoff/laimix_ir.toml` on
-the working tree just before it was committed, with every block simulated
-from its schematic (the netlists listed in that run were the cells/*.sp
-files above).
+ideal filter of known response. The results below come from the
+laimix_ir run of the CI run of commit c30997d in section 5, with every
+block simulated from its schematic (the netlists listed in that run are the
+cells/*.sp files above). An earlier run of the same cells, on the working
+tree before commit 166b9e5, gave the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -359,10 +365,15 @@ included. The open items are those of the image-reject mode's first cut:
   apart and load resistances up to 1.4 dB apart (scratch runs of six
   mismatch samples in test mode). Two samples were refused by the bench's
   settling test, so the row is not measured in full either.
-- The CI budget: signoff/laimix_ir.toml takes about 77 core-minutes against
-  the 45 that it was given, so .ci/run goes over its 180 core-minutes. The
-  yield's 60 mixing runs at ss_cold take about 35, start-up 33 and image
-  rejection 13.
+- The CI budget: signoff/laimix_ir.toml took 86.1 core-minutes in the CI
+  run of section 5 against the 45 that it was given, so .ci/run took 231
+  core-minutes against 180 and 36 minutes of wall time against 30. The
+  yield's 60 mixing runs at ss_cold take about a third of it, and the
+  start-up segments and the image-rejection runs most of the rest. The
+  savings that the plan allows (windows, tolerances and shared runs) were
+  not found: each mixing run is already at reltol 1e-3, its windows end
+  where its readings have settled, and the yield needs its own wanted and
+  image run for every sample.
 - None of laimix_ir's blocks is drawn yet.
 
 ## 8. Documents
