@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from benches.image import drifting_tone, mixing_products
+from benches.mixer_post import report
 from benches.record import RecordError, read_record
 from benches.spectrum import decibels, tone, window_mean
 
@@ -98,11 +99,7 @@ def main():
         "gain_lorange_db":        min(gain["1430_150"], gain["1430_600"]),
         "settling_worst_db":      max((value[1] for value in results.values()), key=abs),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            sys.exit(f"irmixer_post: {name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    report("irmixer_post", figures.items())
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from benches.image import image_rejection_db, mixing_products, rf_frequencies, tone_gain
+from benches.mixer_post import report
 from benches.record import RecordError, read_record
 from benches.spectrum import decibels
 
@@ -113,11 +114,7 @@ def main():
         figures = sample(Path(folder)) if "--yield" in sys.argv else sweep(Path(folder))
     except (RecordError, ValueError) as error:
         sys.exit(f"irr_post: {error}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            sys.exit(f"irr_post: {name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    report("irr_post", figures.items())
 
 
 if __name__ == "__main__":

@@ -70,8 +70,9 @@ SEGMENTS = (
 
 
 # laimix_ir settles its LO events within 0.13 us at every corner and its
-# ramps within 1.05 us, so its LO-present windows are shorter, and 16 points
-# an LO period hold the averaged nets within the band of 32.
+# ramps within 1.05 us, so its LO-present windows are shorter. At tt, 16
+# points an LO period held the averaged nets within 6.5 mV of 32 points and
+# their settling within 3 ns (a scratch run on the schematic).
 IR_SEGMENTS = (
     Segment("ramp_nolo",  True,  None, None, RAMP, RAMP + 20e-6, 1, 20e-9),
     Segment("ramp_lo",    True,  0.0,  None, RAMP, RAMP + periods(1.8e-6), 16, LO_PERIOD / 16),
@@ -102,13 +103,15 @@ LAIMIX = Design(
     SEGMENTS,
 )
 
-# the LO bias of laimix_ir is that of its LO amplifiers, at the phase
-# chains' inputs, and that of the chains' own self-biased stages
+# the LO biases of laimix_ir: its LO amplifiers' outputs, its phase
+# amplifiers' outputs at the chains' inputs, and the chains' own
+# self-biased stages
 LAIMIX_IR = Design(
     "laimix_ir",
     "vdd 0 rfp rfn lop lon ifp ifn atp atn iref test lopol sb",
     ("VPOL  lopol 0 0", "VSB   sb    0 0"),
-    "v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn) "
+    "v(xdut.vbl) v(xdut.vbn) v(xdut.vbcg) v(xdut.xlo.ap) v(xdut.xlo.an) "
+    "v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn) "
     "v(xdut.xlo.yip) v(xdut.xlo.yin) v(xdut.xlo.yqp) v(xdut.xlo.yqn) "
     "v(rfp) v(rfn) v(xdut.xcore.cspi) v(xdut.xcore.cspq) v(xdut.xcore.csni) v(xdut.xcore.csnq) "
     "v(ifp) v(ifn)",
@@ -116,6 +119,7 @@ LAIMIX_IR = Design(
         "vbl":      "v(xdut.vbl)",
         "vbn":      "v(xdut.vbn)",
         "vbcg":     "v(xdut.vbcg)",
+        "lo_amp":   "(v(xdut.xlo.ap) + v(xdut.xlo.an)) / 2",
         "lo_bias":  "(v(xdut.loip) + v(xdut.loin) + v(xdut.loqp) + v(xdut.loqn)) / 4",
         "lo_chain": "(v(xdut.xlo.yip) + v(xdut.xlo.yin) + v(xdut.xlo.yqp) + v(xdut.xlo.yqn)) / 4",
         "rfp":      "v(rfp)",

@@ -20,6 +20,12 @@
 * with SB high) or the image side. Every frequency is a multiple of 20 MHz,
 * so the 50 ns window holds whole periods of all of them.
 *
+* LO: one a band and sideband on that grid, next to the band (600 and
+* 620 MHz for the 611 MHz band, 1400 and 1440 MHz for 1.43 GHz). With the
+* three IFs on one LO, the wanted and image tones of the 60 and 100 MHz IFs
+* lie outside the bands, and the LO ends of the 611 MHz band at those IFs
+* (511 and 711 MHz) are not run here.
+*
 * Intermodulation: the IF tones are 40 MHz apart, so third-order products
 * of the inputs fall on the other IFs. At 1 mV peak per side from 50 ohm
 * each tone is about -53 dBm at the pins. With the IIP3 of laimix (-11.9 dBm,

@@ -401,6 +401,7 @@ not meet stands in signoff/pending with its best figure.
        degrees apart at ss_cold.
      - The LO polyphase drives the four chains through four matched phase
        amplifiers, whose outputs lie 180 to 510 mV over the corners and LO
-       range, well above the levels of the failing case, and the 1.5 degree
+       range on the schematic (irlodrive runs of the CI run of c30997d),
+       well above the levels of the failing case, and the 1.5 degree
        LO budget covers amplitude matching.
      - irryield bench (ir_irr_yield, 30 mismatch samples at ss_cold).

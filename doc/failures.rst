@@ -280,7 +280,8 @@ single linear self-biased inverter that drives the polyphase to 0.15 to
 (laimix_lopamp) lifts the LO back above 180 mV at the chain inputs. Its
 distortion is alike on all four phases and costs no quadrature. The gates
 are now within 0.55 degrees of quadrature at 508 to 1532 MHz at the three
-corners (scratch runs of the LO path in the whole laimix_ir).
+corners. The figures of this note and the next come from scratch runs of
+the whole laimix_ir on the schematic, which were not kept.
 
 24. Second harmonic of the LO amplifiers at ss_cold
 ---------------------------------------------------
@@ -302,7 +303,7 @@ settling test: the 20 MHz image reading moved by up to 3 dB between windows
 25 ns apart. Three causes were found. A 20 ps step drew the LO edges coarsely
 enough that the reading changed by 1 dB with reltol (1e-3 to 1e-4); a 10 ps
 step at reltol 1e-3 reads within 0.1 dB of reltol 1e-5 at tt for 10 % more
-time. The sum tones at the IF pins (2 LO plus and minus the IFs, about 1.3 mV
+time (scratch runs of the 1.43 GHz band on the schematic, not kept). The sum tones at the IF pins (2 LO plus and minus the IFs, about 1.3 mV
 in the 611 MHz band, four times the image) leaked into the fit through the
 trapezoidal weights of uneven steps, and are now fitted and dropped
 (benches/image.py, with a test on uneven steps). A quadratic drift left part

@@ -121,6 +121,28 @@ def test_decaying_offset_is_not_read_as_tone():
     assert abs(np.angle(fitted) - 0.4) < 0.01
 
 
+# Listed miss, kept as first written: the case expected one sum tone to move
+# the plain fit by more than 0.3 dB, and it moved it by 0.13 dB. The test
+# below, with the three sum tones of the 611 MHz band, replaced it.
+@pytest.mark.xfail(strict=True, reason="one sum tone 12 dB above the tone moves the plain fit by 0.13 dB, "
+                                       "under the 0.3 dB that the case expected")
+def test_sum_tone_on_uneven_steps_is_fitted_out():
+    lo_frequency = 600e6
+    sum_frequency = lo_frequency + 500e6
+    phase = np.linspace(0, 2 * np.pi * sum_frequency * STOP, 12001)
+    phase += 0.35 * np.sin(2 * phase)
+    time = phase / (2 * np.pi * sum_frequency)
+    amplitude = 0.3e-3
+    value = (amplitude * np.cos(2 * np.pi * IF_FREQUENCY * time + 0.4)
+             + 1.2e-3 * np.cos(2 * np.pi * sum_frequency * time))
+    plain = drifting_tone(time, value, IF_FREQUENCY, STOP, WINDOW)
+    products = mixing_products(lo_frequency, (IF_FREQUENCY, 60e6, 100e6))
+    assert sum_frequency in products
+    fitted = drifting_tone(time, value, IF_FREQUENCY, STOP, WINDOW, products=products)
+    assert abs(decibels(plain) - decibels(amplitude)) > 0.3
+    assert abs(decibels(fitted) - decibels(amplitude)) < 0.05
+
+
 def test_sum_tones_on_uneven_steps_are_fitted_out():
     # a small IF tone under three sum tones, each 13 dB above it as at the IF
     # pins in the 611 MHz band, sampled on steps that shrink where the

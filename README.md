@@ -323,7 +323,10 @@ and main function locked in signoff/laimix_ir.limits.toml. Image rejection
 is read as the gain of the wanted tone over that of the image, each in its
 own run at exactly the same IF, over whole IF periods at the IF pins
 (benches/image.py), and tests/test_image.py checks the reading against an
-ideal filter of known response. The results below come from the
+ideal filter of known response. The irr bench carries the three IFs on one
+LO a band and sideband, on a 20 MHz grid next to the band (600 and 620 MHz,
+1400 and 1440 MHz), so the tones of the 60 and 100 MHz IFs lie outside the
+bands, and the 611 MHz band's LO ends (511 and 711 MHz) are not run. The results below come from the
 laimix_ir run of the CI run of commit c30997d in section 5, with every
 block simulated from its schematic (the netlists listed in that run are the
 cells/*.sp files above). An earlier run of the same cells, on the working
