@@ -226,7 +226,7 @@ signoff/laimix.toml runs on every core while the four block configurations
 and then signoff/laimix_ir.toml run one after another beside it on three,
 and each prints its wall and CPU time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
 of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
-The figures of one run, `.ci/run` on a clean clone of commit c30997d with an
+The figures of one run, `.ci/run` on a clean clone of commit 994cbb4 with an
 empty HOME and nothing else running, are given in the following table, from
 the time lines that it printed. signoff/laimix.toml and the four block
 configurations ran with their blocks extracted and ended SIGNOFF PASS, and
@@ -235,21 +235,22 @@ signoff/laimix_ir.toml ended SIGNOFF OPEN with only its pending row open.
 | Part of .ci/run | Wall time | CPU, user and system |
 |---|---|---|
 | unit tests (pytest) | 12 s, as pytest reports it | not timed alone, inside the total |
-| signoff run signoff/laimix_core.toml | 19 s | 0.5 core-minutes |
-| signoff run signoff/laimix_replica.toml | 13 s | 0.3 core-minutes |
-| signoff run signoff/laimix_lobuf.toml | 1 min 43 s | 3.7 core-minutes |
-| signoff run signoff/laimix_ifbuf.toml | 28 s | 0.9 core-minutes |
-| signoff run signoff/laimix_ir.toml, after the four above | 32 min 59 s | 86.1 core-minutes |
-| signoff run signoff/laimix.toml, beside the five above | 26 min 7 s | 139.4 core-minutes |
-| .ci/run in all | 35 min 58 s | 231.2 core-minutes |
+| signoff run signoff/laimix_core.toml | 17 s | 0.5 core-minutes |
+| signoff run signoff/laimix_replica.toml | 12 s | 0.3 core-minutes |
+| signoff run signoff/laimix_lobuf.toml | 1 min 35 s | 3.4 core-minutes |
+| signoff run signoff/laimix_ifbuf.toml | 33 s | 0.9 core-minutes |
+| signoff run signoff/laimix_ir.toml, after the four above | 30 min 25 s | 80.0 core-minutes |
+| signoff run signoff/laimix.toml, beside the five above | 23 min 44 s | 127.5 core-minutes |
+| .ci/run in all | 33 min 20 s | 212.9 core-minutes |
 
-This run is over the budgets of CI: 231 of 180 core-minutes and 36 of 30
-minutes of wall time, because laimix_ir takes 86 core-minutes against its
+This run is over the budgets of CI: 213 of 180 core-minutes and 33 of 30
+minutes of wall time, because laimix_ir takes 80 core-minutes against its
 45 (section 7). The longest single simulation run was a start-up segment of
-signoff/laimix.toml (the LO-present ramp at tt), 13.4 minutes beside
+signoff/laimix.toml (the LO-present ramp at tt), 12.2 minutes beside
 laimix_ir's runs, against 12 minutes a run; alone it took at most 11 minutes
 in the run of commit 341752a. laimix_ir's longest was its image-rejection
-deck at tt, 10.6 minutes for its eight mixing runs.
+deck at tt, 9.8 minutes for its eight mixing runs. The run before it, of
+commit c30997d, took 231 core-minutes and 36 minutes.
 
 ## 6. Image-reject mode (laimix_ir)
 
@@ -327,10 +328,11 @@ ideal filter of known response. The irr bench carries the three IFs on one
 LO a band and sideband, on a 20 MHz grid next to the band (600 and 620 MHz,
 1400 and 1440 MHz), so the tones of the 60 and 100 MHz IFs lie outside the
 bands, and the 611 MHz band's LO ends (511 and 711 MHz) are not run. The results below come from the
-laimix_ir run of the CI run of commit c30997d in section 5, with every
+laimix_ir run of the CI run of commit 994cbb4 in section 5, with every
 block simulated from its schematic (the netlists listed in that run are the
-cells/*.sp files above). An earlier run of the same cells, on the working
-tree before commit 166b9e5, gave the same figures.
+cells/*.sp files above). The CI run of commit c30997d and a run of the
+working tree before commit 166b9e5, on the same cells, gave the same
+figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -368,15 +370,17 @@ included. The open items are those of the image-reject mode's first cut:
   apart and load resistances up to 1.4 dB apart (scratch runs of six
   mismatch samples in test mode). Two samples were refused by the bench's
   settling test, so the row is not measured in full either.
-- The CI budget: signoff/laimix_ir.toml took 86.1 core-minutes in the CI
-  run of section 5 against the 45 that it was given, so .ci/run took 231
-  core-minutes against 180 and 36 minutes of wall time against 30. The
+- The CI budget: signoff/laimix_ir.toml took 80.0 core-minutes in the CI
+  run of section 5 against the 45 that it was given, so .ci/run took 213
+  core-minutes against 180 and 33 minutes of wall time against 30. The
   yield's 60 mixing runs at ss_cold take about a third of it, and the
   start-up segments and the image-rejection runs most of the rest. The
   savings that the plan allows (windows, tolerances and shared runs) were
   not found: each mixing run is already at reltol 1e-3, its windows end
   where its readings have settled, and the yield needs its own wanted and
-  image run for every sample.
+  image run for every sample. Priced on extracted blocks, which took 61 %
+  longer a time point in laimix (section 10 of the plan), laimix_ir would
+  take about 130 core-minutes, an estimate that was not run.
 - None of laimix_ir's blocks is drawn yet.
 
 ## 8. Documents
