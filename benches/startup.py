@@ -69,15 +69,19 @@ SEGMENTS = (
 )
 
 
-# laimix_ir settles its LO events within 0.13 us at every corner and its
-# ramps within 1.05 us, so its LO-present windows are shorter. At tt, 16
-# points an LO period held the averaged nets within 6.5 mV of 32 points and
-# their settling within 3 ns (a scratch run on the schematic).
+# laimix_ir settles its LO events within 0.05 us at every corner and its
+# ramps within 1.03 us (a scratch signoff run on the schematic, trtol at
+# 14), so its LO-present windows are shorter: 0.25 us after an LO event,
+# and 1.7 us after the ramp, which holds a settling time of up to 1.1 us.
+# Its configuration runs trtol at 14, where the step bound rather than the
+# truncation test sets most time points, so it takes 32 points an LO
+# period, as laimix does: at tt that cost 3 % more time than 16 points (a
+# scratch run on the schematic).
 IR_SEGMENTS = (
     Segment("ramp_nolo",  True,  None, None, RAMP, RAMP + 20e-6, 1, 20e-9),
-    Segment("ramp_lo",    True,  0.0,  None, RAMP, RAMP + periods(1.8e-6), 16, LO_PERIOD / 16),
-    Segment("lo_removal", False, 0.0,  periods(0.3e-6), periods(0.3e-6), periods(0.7e-6), 16, LO_PERIOD / 16),
-    Segment("lo_return",  False, periods(0.2e-6), None, periods(0.2e-6), periods(0.6e-6), 16, LO_PERIOD / 16),
+    Segment("ramp_lo",    True,  0.0,  None, RAMP, RAMP + periods(1.7e-6), 32, LO_PERIOD / 32),
+    Segment("lo_removal", False, 0.0,  periods(0.2e-6), periods(0.2e-6), periods(0.45e-6), 32, LO_PERIOD / 32),
+    Segment("lo_return",  False, periods(0.15e-6), None, periods(0.15e-6), periods(0.4e-6), 32, LO_PERIOD / 32),
 )
 
 

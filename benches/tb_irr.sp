@@ -124,9 +124,13 @@ foreach run 1 2 3 4 5 6 7 8
   end
   reset
   save v(rfp) v(rfn) v(ifp) v(ifn)
-  * A 10 ps step at most. At 20 ps the image reading moved by up to 3 dB
-  * from one window to the next, and a tighter reltol did not steady it.
-  tran 5p 125n 0 10p
+  * An even 15 ps step: with trtol at 14 (signoff/laimix_ir.toml) the
+  * truncation test no longer cuts it. Uneven steps move the image reading:
+  * at 20 ps with trtol at 10 it moved by 2.9 dB from one window to the
+  * next. Against a 5 ps step at reltol 1e-5 at ff_hot, an even 20 ps step
+  * read 47.4 dB for 44.4 (an image error that moves a reading at 30 dB by
+  * 0.5 dB) and 15 ps read 44.6 (scratch runs on the schematic).
+  tran 5p 125n 0 15p
 
   let rfp = v(rfp)
   let rfn = v(rfn)

@@ -45,9 +45,11 @@ foreach run 1 2
   end
   reset
   save v(rfp) v(rfn) v(ifp) v(ifn)
-  * A 10 ps step at most. At 20 ps the image reading moved by up to 3 dB
-  * from one window to the next, and a tighter reltol did not steady it.
-  tran 5p 125n 0 10p
+  * An even 15 ps step, as in tb_irr.sp: trtol at 14 (signoff/laimix_ir.toml)
+  * leaves it uncut. With 30 mismatch samples at ss_cold, 15 ps and 10 ps
+  * steps left 2 and 3 samples refused by the settling test, an even 20 ps
+  * step 19 (scratch runs on the schematic).
+  tran 5p 125n 0 15p
 
   let rfp = v(rfp)
   let rfn = v(rfn)
