@@ -309,3 +309,52 @@ trapezoidal weights of uneven steps, and are now fitted and dropped
 (benches/image.py, with a test on uneven steps). A quadratic drift left part
 of the AC-coupled output's decay in a one-period window, and the drift is
 now cubic. At tt the readings now move by less than 0.2 dB over 25 ns.
+
+26. laimix_ir over its CPU budget
+---------------------------------
+
+laimix_ir took 80 core-minutes of CI against its 45, and 72 on a quiet
+machine. A mixing run costs what its time points cost, and at the default
+trtol the truncation test, not the step bound, set them: it cut the step at
+every LO edge, and 36,000 of the 150,000 steps of a 2 us start-up ramp were
+rejected. A larger step bound alone saved nothing, since a 20 ps bound took
+as long as 10 ps with fewer, harder points. With trtol at 14 the bound sets
+an even grid: the image-rejection decks run on an even 15 ps step in 60 %
+of the time of the 10 ps step, the start-up ramp in 55 %, and KLU takes
+10 % off every run. Against a 5 ps step at reltol 1e-5, 15 ps read the gain
+within 0.006 dB and the image rejection within 0.26 dB at tt, ss_cold and
+ff_hot; an even 20 ps step read the ff_hot image 3 dB off at 44 dB, and in
+the yield deck left 19 of 30 mismatch samples refused by the settling test
+against 2 at 15 ps. The start-up windows after an LO event went from 0.4 to
+0.25 us, since those events settle within 0.05 us. Windows of the mixing
+decks could not be cut: ending the yield runs 10 to 25 ns earlier left 13
+to 18 of 30 samples refused. The figures of this note come from scratch runs
+on the schematic, which were not kept.
+
+27. A loop that balances the paths' currents, tried for the yield
+-----------------------------------------------------------------
+
+The second recorded attempt on ir_irr_yield held each path's DC current
+with a loop (laimix_hold_iq, not committed): 100 kohm from each output
+and 150 kohm to ground give each path's common mode at 3/4, an NMOS pair
+(30 / 2 um, 15 uA a side) compares them, and its drains steer the I and Q
+halves' gates, now separate nodes, each fed from VBCG through 1.3 kohm and
+decoupled by 1.8 pF, with PMOS mirrors supplying the pair's standing
+current; 1.6 pF between the two common-mode nodes sets the loop's pole. In
+test mode at ss_cold the core's I and Q path gains of 12 mismatch samples
+came within 0.45 dB of each other (0.20 dB rms), against 2.7 dB (1.5 dB
+rms) without it, and in a signoff
+run of the configuration every one of the 22 samples that settled reached
+32.8 dB or more. It was not committed, for three reasons. A first version
+drew the pair's 60 uA from VBCG, which sank the replica's common-gate bias
+and cost 6 dB of gain at ss_cold. The settling test refused 8 of the 30
+samples, against 2 without the loop, since the loop settles over the first
+80 ns of each run and the readings of a few samples wander by a part in
+300 of the wanted gain; that wander is there without the loop too, and
+sample runs of 300 ns show a tone near 533 MHz, 3 mV at the quad gates and
+0.1 mV at the IF pins, which the phase chains make in some mismatch
+samples. And the nominal image rejection of the 611 MHz band at ss_cold
+fell from 31.3 to 30.1 dB and 32.6 to 30.3 dB, 0.1 dB from its row's limit,
+so the split gate nodes or the sense network also change the paths'
+balance at the LO's second harmonic. The figures of this note come from
+scratch runs on the schematic, which were not kept.
