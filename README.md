@@ -222,35 +222,39 @@ runs/signoff, `make results_table` rewrites the results tables from them,
 datasheet pictures.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. There
-signoff/laimix.toml runs on every core while the four block configurations
-and then signoff/laimix_ir.toml run one after another beside it on three,
-and each prints its wall and CPU time. CI is budgeted at 12 minutes for one simulation run, 180 core-minutes
-of user and system CPU for .ci/run, and 30 minutes of wall time on 8 cores.
-The figures of one run, `.ci/run` on a clean clone of commit 994cbb4 with an
-empty HOME and nothing else running, are given in the following table, from
-the time lines that it printed. signoff/laimix.toml and the four block
-configurations ran with their blocks extracted and ended SIGNOFF PASS, and
-signoff/laimix_ir.toml ended SIGNOFF OPEN with only its pending row open.
+signoff/laimix.toml runs six jobs at a time while the four block
+configurations and then signoff/laimix_ir.toml run one after another beside
+it two at a time, and each prints its wall and CPU time. CI is budgeted at
+12 minutes for one simulation run, 180 core-minutes of user and system CPU
+for .ci/run, and 30 minutes of wall time on 8 cores. The figures of one run,
+`.ci/run` on a clean clone of commit a1363c4 with an empty HOME and nothing
+else running, are given in the following table, from the time lines that it
+printed. The commits after it change only the Makefile's job counts, which
+were put back to those of a1363c4, and documents. signoff/laimix.toml and
+the four block configurations ran with their blocks extracted and ended
+SIGNOFF PASS, and signoff/laimix_ir.toml ended SIGNOFF OPEN with only its
+pending row open.
 
 | Part of .ci/run | Wall time | CPU, user and system |
 |---|---|---|
-| unit tests (pytest) | 12 s, as pytest reports it | not timed alone, inside the total |
-| signoff run signoff/laimix_core.toml | 17 s | 0.5 core-minutes |
-| signoff run signoff/laimix_replica.toml | 12 s | 0.3 core-minutes |
-| signoff run signoff/laimix_lobuf.toml | 1 min 35 s | 3.4 core-minutes |
-| signoff run signoff/laimix_ifbuf.toml | 33 s | 0.9 core-minutes |
-| signoff run signoff/laimix_ir.toml, after the four above | 30 min 25 s | 80.0 core-minutes |
-| signoff run signoff/laimix.toml, beside the five above | 23 min 44 s | 127.5 core-minutes |
-| .ci/run in all | 33 min 20 s | 212.9 core-minutes |
+| unit tests (pytest) | 9 s, as pytest reports it | not timed alone, inside the total |
+| signoff run signoff/laimix_core.toml | 15 s | 0.4 core-minutes |
+| signoff run signoff/laimix_replica.toml | 8 s | 0.2 core-minutes |
+| signoff run signoff/laimix_lobuf.toml | 1 min 48 s | 2.7 core-minutes |
+| signoff run signoff/laimix_ifbuf.toml | 26 s | 0.7 core-minutes |
+| signoff run signoff/laimix_ir.toml, after the four above | 25 min 49 s | 47.4 core-minutes |
+| signoff run signoff/laimix.toml, beside the five above | 21 min 46 s | 112.3 core-minutes |
+| .ci/run in all | 28 min 39 s | 164.0 core-minutes |
 
-This run is over the budgets of CI: 213 of 180 core-minutes and 33 of 30
-minutes of wall time, because laimix_ir takes 80 core-minutes against its
-45 (section 7). The longest single simulation run was a start-up segment of
-signoff/laimix.toml (the LO-present ramp at tt), 12.2 minutes beside
-laimix_ir's runs, against 12 minutes a run; alone it took at most 11 minutes
-in the run of commit 341752a. laimix_ir's longest was its image-rejection
-deck at tt, 9.8 minutes for its eight mixing runs. The run before it, of
-commit c30997d, took 231 core-minutes and 36 minutes.
+This run is inside CI's budgets of 180 core-minutes and 30 minutes, but
+laimix_ir took 47.4 core-minutes against the 45 that it is given (section
+7). The longest single simulation run was a start-up segment of
+signoff/laimix.toml (the LO-present ramp at tt), 9.8 minutes against 12.
+The next clean-clone run, of commit 9e435b6, which gave laimix five jobs
+instead of six, took 182.8 core-minutes (laimix_ir 51.6, laimix 126.6) and
+30 minutes 50 seconds, so the job counts went back to six and two. The run
+before these, of commit 994cbb4 with the benches of 17c485f, took 212.9
+core-minutes and 33 minutes 20 seconds, laimix_ir 80.0 of them.
 
 ## 6. Image-reject mode (laimix_ir)
 
@@ -327,27 +331,30 @@ own run at exactly the same IF, over whole IF periods at the IF pins
 ideal filter of known response. The irr bench carries the three IFs on one
 LO a band and sideband, on a 20 MHz grid next to the band (600 and 620 MHz,
 1400 and 1440 MHz), so the tones of the 60 and 100 MHz IFs lie outside the
-bands, and the 611 MHz band's LO ends (511 and 711 MHz) are not run. The results below come from the
-laimix_ir run of the CI run of commit 994cbb4 in section 5, with every
-block simulated from its schematic (the netlists listed in that run are the
-cells/*.sp files above). The CI run of commit c30997d and a run of the
-working tree before commit 166b9e5, on the same cells, gave the same
-figures.
+bands, and the 611 MHz band's LO ends (511 and 711 MHz) are not run.
+Its configuration runs the simulator at trtol 14 with KLU, and the
+image-rejection decks on an even 15 ps step (doc/failures.rst, note 26).
+The results below come from the laimix_ir run of the CI run of commit
+a1363c4 in section 5, with every block simulated from its schematic (the
+netlists listed in that run are the cells/*.sp files above). Against the
+run of commit 994cbb4, on the same cells with a 10 ps step and the default
+trtol, no figure moved by more than 0.2 dB, 0.3 mV, 0.02 mW or 7 ns, and
+each of the yield's samples passed, failed or was refused as before.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Image-reject mixer at typical: conversion gain, 1.43 GHz RF to 20 MHz IF, SB low (`ir_function_typical`) | at least 10 dB | 23.8 dB |  |  | met on the schematic |
-| Image-reject mixer: conversion gain, 1.43 GHz RF, 20 MHz IF, SB low, every corner (`ir_gain_1430`) | at least 10 dB | 23.8 dB | 31.1 dB | 18 dB | met on the schematic |
-| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF, SB low (`ir_gain_flatness`) | -3 to 3 dB | 0.326 dB | 1.21 dB | 0.233 dB | met on the schematic |
-| Image rejection, worse of the 611 MHz and 1.43 GHz bands at 20, 60 and 100 MHz IF, SB low (`ir_irr`) | at least 30 dB | 33.6 dB | 31.3 dB | 31.3 dB | met on the schematic |
-| Image rejection as ir_irr with SB high and the LO at RF + IF (`ir_irr_sb`) | at least 30 dB | 35 dB | 32.5 dB | 32.6 dB | met on the schematic |
+| Image-reject mixer: conversion gain, 1.43 GHz RF, 20 MHz IF, SB low, every corner (`ir_gain_1430`) | at least 10 dB | 23.8 dB | 31 dB | 18 dB | met on the schematic |
+| Gain at 611 MHz less gain at 1.43 GHz, 20 MHz IF, SB low (`ir_gain_flatness`) | -3 to 3 dB | 0.342 dB | 1.28 dB | 0.257 dB | met on the schematic |
+| Image rejection, worse of the 611 MHz and 1.43 GHz bands at 20, 60 and 100 MHz IF, SB low (`ir_irr`) | at least 30 dB | 33.5 dB | 31.3 dB | 31.3 dB | met on the schematic |
+| Image rejection as ir_irr with SB high and the LO at RF + IF (`ir_irr_sb`) | at least 30 dB | 34.8 dB | 32.6 dB | 32.6 dB | met on the schematic |
 | Share of 30 mismatch samples with image rejection of at least 25 dB, 1.43 GHz, 20 MHz IF (`ir_irr_yield`) | at least 0.93  |  | 0.71 (20 of the 28 samples that settled) |  | open, signoff/pending |
 | S11 over the three bands in test mode, worst of every TEST, SB and LOPOL state (`ir_s11`) | at most -8 dB | -19 dB | -15.4 dB | -20.3 dB | met on the schematic |
 | Supply power while mixing, 1.43 GHz, 0.3 V LO (`ir_power`) | at most 28 mW | 25.3 mW |  |  | met on the schematic |
-| Conversion gain at 1.43 GHz, the lesser with the LO at 0.15 and 0.6 V peak per side (`ir_lorange`) | at least 10 dB | 23.7 dB | 31 dB | 18 dB | met on the schematic |
+| Conversion gain at 1.43 GHz, the lesser with the LO at 0.15 and 0.6 V peak per side (`ir_lorange`) | at least 10 dB | 23.7 dB | 31 dB | 17.9 dB | met on the schematic |
 | Least Vds - Vdsat over sinks, common-gate halves and conducting switches, every state (`ir_headroom`) | at least 50 mV |  | 226 mV |  | met on the schematic |
 | IF output DC offset in test mode, the worse LOPOL and SB state, mean plus and minus 3 sigma (`ir_offset`) | -25 to 25 mV |  | -8.1 to 9.3 mV |  | met on the schematic |
-| Bias, LO bias and core nets within 1 % of final after a supply ramp, LO present and absent (`ir_startup`) | at most 10 us | 0.883 us | 1.02 us | 0.945 us | met on the schematic |
+| Bias, LO bias and core nets within 1 % of final after a supply ramp, LO present and absent (`ir_startup`) | at most 10 us | 0.89 us | 1.03 us | 0.939 us | met on the schematic |
 | Phase of the 20 MHz test-mode gain, LOPOL high against low, the SB state farther from 180 (`ir_lopol_flip`) | 170 to 190 deg | 180 deg | 180 deg | 180 deg | met on the schematic |
 | Least LO peak amplitude at a phase chain's input, 0.15 V peak per side, 508 to 1532 MHz (`ir_lo_drive`) | at least 150 mV | 258 mV | 182 mV | 235 mV | met on the schematic |
 
@@ -361,26 +368,31 @@ Every row of the specification is built and met on laimix, the stretch rows
 included. The open items are those of the image-reject mode's first cut:
 
 - ir_irr_yield: at ss_cold 20 of the 28 mismatch samples that settled
-  reach 25 dB of image rejection, against a share of 0.93. In test mode
-  the I and Q paths' gains differ by up to 1.4 dB across samples, against
-  the plan's 0.25 dB, while the common-gate halves split the RF current
-  within 0.05 dB. Their threshold mismatch moves each path's DC current by
-  about 2 %, and the half-width triode loads, about 90 mV from saturation at
-  ss_cold with one VBL for both paths, turn that into drops 30 to 60 mV
-  apart and load resistances up to 1.4 dB apart (scratch runs of six
-  mismatch samples in test mode). Two samples were refused by the bench's
-  settling test, so the row is not measured in full either.
-- The CI budget: signoff/laimix_ir.toml took 80.0 core-minutes in the CI
-  run of section 5 against the 45 that it was given, so .ci/run took 213
-  core-minutes against 180 and 33 minutes of wall time against 30. The
-  yield's 60 mixing runs at ss_cold take about a third of it, and the
-  start-up segments and the image-rejection runs most of the rest. The
-  savings that the plan allows (windows, tolerances and shared runs) were
-  not found: each mixing run is already at reltol 1e-3, its windows end
-  where its readings have settled, and the yield needs its own wanted and
-  image run for every sample. Priced on extracted blocks, which took 61 %
-  longer a time point in laimix (section 10 of the plan), laimix_ir would
-  take about 130 core-minutes, an estimate that was not run.
+  reach 25 dB of image rejection, against a share of 0.93, and two samples
+  were refused by the bench's settling test, so the row is not measured in
+  full either. The common-gate halves' threshold mismatch moves each path's
+  DC current by about 2 %, and the half-width triode loads, about 90 mV
+  from saturation at ss_cold with one VBL for both paths, turn that into
+  path gains up to 1.4 dB apart, against the plan's 0.25 dB. Two attempts
+  are recorded (doc/failures.rst, note 27, and signoff/pending): a
+  resistive tie of the four outputs, and a loop that steers the I and Q
+  halves' gates until both paths carry the same current. The loop brought
+  every sample that settled above 32.8 dB in a scratch run, but it was not
+  committed: the settling test refused 8 of 30 samples, and the nominal
+  image rejection of the 611 MHz band at ss_cold fell to 30.1 dB, 0.1 dB
+  from its row's limit.
+- The CI budget: signoff/laimix_ir.toml took 47.4 core-minutes in the CI
+  run of section 5 against the 45 that it is given, and 51.6 in the next
+  one (laimix on five jobs), whose .ci/run took 182.8 core-minutes and 30
+  minutes 50 seconds against 180 and 30. Alone, eight jobs at a time with
+  nothing else running, it took 49.7 core-minutes in a scratch run of
+  commit 26b907e, so the same work costs from 47 to 52 core-minutes from
+  one run to the next. The trtol, solver, step and window savings of
+  doc/failures.rst, note 26, took it from 80 core-minutes, and the mixing
+  decks' windows cannot be cut further without the settling test refusing
+  runs. Priced on extracted blocks, which took 61 % longer a time point in
+  laimix (section 10 of the plan), laimix_ir would take about 76
+  core-minutes, an estimate that was not run.
 - None of laimix_ir's blocks is drawn yet.
 
 ## 8. Documents
