@@ -252,7 +252,13 @@ laimix_ir took 47.4 core-minutes against the 45 that it is given (section
 signoff/laimix.toml (the LO-present ramp at tt), 9.8 minutes against 12.
 The next clean-clone run, of commit 9e435b6, which gave laimix five jobs
 instead of six, took 182.8 core-minutes (laimix_ir 51.6, laimix 126.6) and
-30 minutes 50 seconds, so the job counts went back to six and two. The run
+30 minutes 50 seconds, so the job counts went back to six and two. A last
+run, of commit aef0990, whose benches, cells and Makefile are those of
+a1363c4, printed the same figures for every row but took 200.6
+core-minutes (laimix_ir 54.1, laimix 141.5) and 33 minutes 7 seconds, and
+its longest run, the same start-up segment, 12.1 minutes: the same work
+cost 22 % more CPU than in the run of a1363c4, so the machine's own speed
+moves these figures by more than the margins of the budget. The run
 before these, of commit 994cbb4 with the benches of 17c485f, took 212.9
 core-minutes and 33 minutes 20 seconds, laimix_ir 80.0 of them.
 
@@ -382,12 +388,13 @@ included. The open items are those of the image-reject mode's first cut:
   image rejection of the 611 MHz band at ss_cold fell to 30.1 dB, 0.1 dB
   from its row's limit.
 - The CI budget: signoff/laimix_ir.toml took 47.4 core-minutes in the CI
-  run of section 5 against the 45 that it is given, and 51.6 in the next
-  one (laimix on five jobs), whose .ci/run took 182.8 core-minutes and 30
-  minutes 50 seconds against 180 and 30. Alone, eight jobs at a time with
-  nothing else running, it took 49.7 core-minutes in a scratch run of
-  commit 26b907e, so the same work costs from 47 to 52 core-minutes from
-  one run to the next. The trtol, solver, step and window savings of
+  run of section 5 against the 45 that it is given, 51.6 in the next one
+  (laimix on five jobs) and 54.1 in the last, of the same code as the
+  first, whose .ci/run took 200.6 core-minutes and 33 minutes against 180
+  and 30, with one run of 12.1 minutes against 12. Alone, eight jobs at a
+  time with nothing else running, it took 49.7 core-minutes in a scratch
+  run of commit 26b907e, so the same work costs from 47 to 54
+  core-minutes from one run to the next. The trtol, solver, step and window savings of
   doc/failures.rst, note 26, took it from 80 core-minutes, and the mixing
   decks' windows cannot be cut further without the settling test refusing
   runs. Priced on extracted blocks, which took 61 % longer a time point in
