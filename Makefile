@@ -162,12 +162,14 @@ BLOCK_CONFIGS := signoff/laimix_core.toml signoff/laimix_replica.toml \
 IR_CONFIG     := signoff/laimix_ir.toml
 TIMED         := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 
-# The whole mixer runs on six cores while the four block configurations, a
-# few minutes in all, and then the image-reject mode run one after another
-# beside it on two, so that no simulation waits for a core: beside the
-# image-reject mode on three more, the whole mixer on all eight ran its
-# longest start-up segment in 12.2 minutes against 12. Each run's log is
-# printed whole when it ends, with its time line.
+# The whole mixer runs six jobs at a time while the four block
+# configurations, a few minutes in all, and then the image-reject mode run
+# one after another beside it two at a time. A start-up bench is one job
+# that runs its four segments side by side, so while the whole mixer's runs
+# them, more runs than cores can be under way. With the whole mixer on all
+# eight and the rest on three, its longest start-up segment took 12.2
+# minutes against 12 a run. Each run's log is printed whole when it ends,
+# with its time line.
 test: setup layout
 	python3 -m pytest -q
 	@mkdir -p build/ci
