@@ -353,11 +353,61 @@ drew the pair's 60 uA from VBCG, which sank the replica's common-gate bias
 and cost 6 dB of gain at ss_cold. The settling test refused 8 of the 30
 samples, against 2 without the loop, since the loop settles over the first
 80 ns of each run and the readings of a few samples wander by a part in
-300 of the wanted gain; that wander is there without the loop too, and
-sample runs of 300 ns show a tone near 533 MHz, 3 mV at the quad gates and
-0.1 mV at the IF pins, which the phase chains make in some mismatch
-samples. And the nominal image rejection of the 611 MHz band at ss_cold
+300 of the wanted gain; that wander is there without the loop too (its
+cause is in note 28). A tone near 533 MHz, 3 mV at the quad gates and
+0.1 mV at the IF pins in runs of 300 ns, was first taken for one that the
+phase chains make in some mismatch samples; note 28 shows that the 15 ps
+time step makes it. And the nominal image rejection of the 611 MHz band at ss_cold
 fell from 31.3 to 30.1 dB and 32.6 to 30.3 dB, 0.1 dB from its row's limit,
 so the split gate nodes or the sense network also change the paths'
 balance at the LO's second harmonic. The figures of this note come from
 scratch runs on the schematic, which were not kept.
+
+28. laimix_ir's CPU budget, the third recorded attempt
+------------------------------------------------------
+
+The third attempt looked for time points that the image-rejection and yield
+decks could drop, and found none that keeps their figures (scratch runs on
+the schematic of commit 6447630 with the drawn replica, which were not
+kept; references on a 5 ps step at reltol 1e-4).
+
+- Coarser steps in the 611 MHz band, whose LO period is 2.3 times that of
+  the 1.43 GHz band, over its 18 readings at tt, ss_cold and ff_hot: on an
+  even 20 ps step the settling test refused one (ff_hot, 20 MHz IF, SB
+  low), and the others read within 0.4 dB of the reference; on even steps
+  of 25 to 40 ps, and on steps of one LO period over 48 and 40 (34 to
+  42 ps), it refused 6 to 12, against none at 15 ps. The 1.43 GHz band on steps
+  of an LO period over 36 and 40 (19.8 and 17.9 ps) read the image
+  rejection at tt up to 3.1 dB off the reference, where 15 ps reads within
+  0.15 dB at tt, 0.4 dB at 42 dB at ss_cold and 1 dB at 51 dB. The step is
+  set by the chains' edges, whatever the LO frequency.
+- Changing sources with alter in place of alterparam and reset, so that the
+  netlist is read once a deck, gave the same figures to the last digit but
+  no saving: a reload costs about 0.5 s against 20 to 28 s of transient a
+  run.
+- The windows are held by the circuit, not by the output coupling. With
+  the coupling capacitors at 0.65 pF in place of 1.8 pF (gain 0.26 dB lower)
+  the readings of ss_cold yield samples 1, 4 and 11 moved from window to
+  window just as before. Read over two IF periods with a quadratic drift,
+  their image rejection converges only after about 200 ns (to 24.77, 27.08
+  and 25.27 dB). Over one period it moves with the window's position by
+  0.2 to 0.8 dB even at 250 to 300 ns, on steps of 7.5, 10 and 15 ps alike,
+  since the drift polynomial is not orthogonal to the periodic content at
+  the IF pins and takes a part of it that depends on the window's phase.
+- The tone near 533 MHz of note 27 is the step's: 1000 steps of 15 ps are 21
+  periods of the 1.4 GHz LO, so the step's error repeats every 15 ns and
+  makes tones at multiples of 66.7 MHz (533.3 and 866.7 MHz). On a 10 ps
+  step it is gone, and tones at 600 and 800 MHz, multiples of 200 MHz, take
+  its place.
+
+Where the time goes: a point costs what its devices cost (the device load
+is 74 % of a run's time, at 4.3 Newton iterations a point), and 99 of the
+273 transistors of a laimix_ir time point are the drawn replica's fingers.
+The yield bench alone runs 60 mixing runs of 8,343 points, 20 to 25
+core-minutes. The same yield run took 18.9 to 29 s of transient analysis
+alone on this machine within one hour, and 25.5 to 30.5 s with seven copies
+beside it, so the spread of the CI figures (47.4 to 55.0 core-minutes) is
+the machine's. Three recorded attempts (notes 26 and 28, and the job split
+of README section 5) found no window, tolerance or shared run that takes
+laimix_ir under 45 core-minutes without refused runs or moved figures;
+the budget stays open in signoff/pending with 47.4 as its best figure.
