@@ -376,10 +376,11 @@ kept; references on a 5 ps step at reltol 1e-4).
   even 20 ps step the settling test refused one (ff_hot, 20 MHz IF, SB
   low), and the others read within 0.4 dB of the reference; on even steps
   of 25 to 40 ps, and on steps of one LO period over 48 and 40 (34 to
-  42 ps), it refused 6 to 12, against none at 15 ps. The 1.43 GHz band on steps
-  of an LO period over 36 and 40 (19.8 and 17.9 ps) read the image
+  42 ps), it refused 6 to 12, against none at 15 ps. The 1.43 GHz band on
+  steps of an LO period over 36 and 40 (19.8 and 17.9 ps) read the image
   rejection at tt up to 3.1 dB off the reference, where 15 ps reads within
-  0.15 dB at tt, 0.4 dB at 42 dB at ss_cold and 1 dB at 51 dB. The step is
+  0.15 dB at tt and 0.4 dB at ss_cold and ff_hot up to 46 dB (1 dB at
+  51 dB). The step is
   set by the chains' edges, whatever the LO frequency.
 - Changing sources with alter in place of alterparam and reset, so that the
   netlist is read once a deck, gave the same figures to the last digit but
@@ -389,11 +390,23 @@ kept; references on a 5 ps step at reltol 1e-4).
   the coupling capacitors at 0.65 pF in place of 1.8 pF (gain 0.26 dB lower)
   the readings of ss_cold yield samples 1, 4 and 11 moved from window to
   window just as before. Read over two IF periods with a quadratic drift,
-  their image rejection converges only after about 200 ns (to 24.77, 27.08
-  and 25.27 dB). Over one period it moves with the window's position by
-  0.2 to 0.8 dB even at 250 to 300 ns, on steps of 7.5, 10 and 15 ps alike,
-  since the drift polynomial is not orthogonal to the periodic content at
-  the IF pins and takes a part of it that depends on the window's phase.
+  their image rejection converges only after about 200 ns (to 24.77, 27.15
+  and 25.30 dB). Over one period, with the bench's cubic drift, it moves
+  with the window's position over 0.6, 2.0 and 1.1 dB between 150 and
+  250 ns, on steps of 7.5, 10 and 15 ps alike. The movement repeats with
+  the IF period and grows with the RF level, as a part of the periodic
+  content at the IF pins taken up by the drift polynomial would.
+- The yield bench's readings are nonetheless sound. The 30 ss_cold samples
+  were run to 250 ns and read over two IF periods with a quadratic drift,
+  averaged over windows ending at 200 to 250 ns (each window's reading
+  lies within 0.15 dB of that mean in 20 samples and within 0.6 dB in
+  all, the widest being samples above 35 dB). The bench's own readings at
+  125 ns lie within 0.8 dB of them (0.26 dB rms), and
+  every sample falls on the same side of 25 dB; 22 of 30 reach it (0.73).
+  The two samples that the settling test refuses, 4 and 26, read 27.2 and
+  31.3 dB there. A quadratic drift in the bench's one-period windows at
+  125 ns would have been refused in 22 of 30 samples, since the drift
+  still bends more than a quadratic there.
 - The tone near 533 MHz of note 27 is the step's: 1000 steps of 15 ps are 21
   periods of the 1.4 GHz LO, so the step's error repeats every 15 ns and
   makes tones at multiples of 66.7 MHz (533.3 and 866.7 MHz). On a 10 ps

@@ -252,15 +252,18 @@ laimix_ir took 47.4 core-minutes against the 45 that it is given (section
 signoff/laimix.toml (the LO-present ramp at tt), 9.8 minutes against 12.
 The next clean-clone run, of commit 9e435b6, which gave laimix five jobs
 instead of six, took 182.8 core-minutes (laimix_ir 51.6, laimix 126.6) and
-30 minutes 50 seconds, so the job counts went back to six and two. A last
-run, of commit aef0990, whose benches, cells and Makefile are those of
+30 minutes 50 seconds, so the job counts went back to six and two. A
+further run, of commit aef0990, whose benches, cells and Makefile are those of
 a1363c4, printed the same figures for every row but took 200.6
 core-minutes (laimix_ir 54.1, laimix 141.5) and 33 minutes 7 seconds, and
 its longest run, the same start-up segment, 12.1 minutes: the same work
 cost 22 % more CPU than in the run of a1363c4, so the machine's own speed
 moves these figures by more than the margins of the budget. The run of
 commit 6447630, which changed only comments after aef0990, took 211.4
-core-minutes (laimix_ir 55.0, laimix 150.9) and 34 minutes 32 seconds. The run
+core-minutes (laimix_ir 55.0, laimix 150.9) and 34 minutes 32 seconds, and
+that of commit 26bbf36, which changed only documents after it, 184.2
+core-minutes (laimix_ir 48.5, laimix 129.8) and 30 minutes 53 seconds, its
+longest run 10.7 minutes (laimix's LO-present ramp at ss_cold). The run
 before these, of commit 994cbb4 with the benches of 17c485f, took 212.9
 core-minutes and 33 minutes 20 seconds, laimix_ir 80.0 of them.
 
@@ -391,21 +394,21 @@ included. The open items are those of the image-reject mode's first cut:
   from its row's limit.
 - The CI budget: signoff/laimix_ir.toml took 47.4 core-minutes in the CI
   run of section 5 against the 45 that it is given, 51.6 in the next one
-  (laimix on five jobs), and 54.1 and 55.0 in the two after it, of the
-  same benches and cells as the first, whose .ci/run took 200.6 and 211.4
-  core-minutes and 33 minutes 7 seconds and 34 minutes 32 seconds against
-  180 and 30. Alone, eight jobs at a time with nothing else running, it
-  took 49.7 core-minutes in a scratch run of commit 26b907e, so the same
-  work costs from 47 to 55 core-minutes from one run to the next. Three
-  attempts are recorded: the trtol, solver, step and window savings of
-  doc/failures.rst, note 26, which took it from 80 core-minutes; the job
-  split of section 5; and note 28, which found no coarser step, shorter window or
-  shared run that keeps the figures, since the step is set by the LO
-  chains' edges and the windows by the circuit's own settling. The budget
-  stays open in signoff/pending with 47.4 as its best figure. Priced on
-  extracted blocks, which took 61 % longer a time point in laimix (section
-  10 of the plan), laimix_ir would take about 76 core-minutes, an estimate
-  that was not run.
+  (laimix on five jobs), and 54.1, 55.0 and 48.5 in the three after it, of
+  the same benches and cells as the first, whose .ci/run took 200.6, 211.4
+  and 184.2 core-minutes and 33 minutes 7 seconds, 34 minutes 32 seconds
+  and 30 minutes 53 seconds against 180 and 30. Alone, eight jobs at a
+  time with nothing else running, it took 49.7 core-minutes in a scratch
+  run of commit 26b907e, so the same work costs from 47 to 55 core-minutes
+  from one run to the next. Three attempts are recorded: the trtol,
+  solver, step and window savings of doc/failures.rst, note 26, which took
+  it from 80 core-minutes; the job split of section 5; and note 28, which
+  found no coarser step, shorter window or shared run that keeps the
+  figures, since the step is set by the LO chains' edges and the windows
+  by the circuit's own settling. The budget stays open in signoff/pending
+  with 47.4 as its best figure. Priced on extracted blocks, which took 61
+  % longer a time point in laimix (section 10 of the plan), laimix_ir
+  would take about 76 core-minutes, an estimate that was not run.
 - None of laimix_ir's blocks is drawn yet.
 
 ## 8. Documents
