@@ -381,7 +381,10 @@ included. The open items are those of the image-reject mode's first cut:
 - ir_irr_yield: at ss_cold 20 of the 28 mismatch samples that settled
   reach 25 dB of image rejection, against a share of 0.93, and two samples
   were refused by the bench's settling test, so the row is not measured in
-  full either. The common-gate halves' threshold mismatch moves each path's
+  full either. Run to 250 ns and read over two IF periods in scratch runs,
+  the two refused samples reach 27.2 and 31.3 dB, 22 of 30 in all (0.73),
+  and the bench's own readings lie within 0.8 dB of those, each on the
+  same side of 25 dB (doc/failures.rst, note 28). The common-gate halves' threshold mismatch moves each path's
   DC current by about 2 %, and the half-width triode loads, about 90 mV
   from saturation at ss_cold with one VBL for both paths, turn that into
   path gains up to 1.4 dB apart, against the plan's 0.25 dB. Two attempts
