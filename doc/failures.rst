@@ -357,8 +357,8 @@ samples, against 2 without the loop, since the loop settles over the first
 cause is in note 28). A tone near 533 MHz, 3 mV at the quad gates and
 0.1 mV at the IF pins in runs of 300 ns, was first taken for one that the
 phase chains make in some mismatch samples; note 28 shows that the 15 ps
-time step makes it. And the nominal image rejection of the 611 MHz band at ss_cold
-fell from 31.3 to 30.1 dB and 32.6 to 30.3 dB, 0.1 dB from its row's limit,
+time step makes it. And the nominal image rejection of the 611 MHz band at
+ss_cold fell from 31.3 to 30.1 dB and 32.6 to 30.3 dB, 0.1 dB from its row's limit,
 so the split gate nodes or the sense network also change the paths'
 balance at the LO's second harmonic. The figures of this note come from
 scratch runs on the schematic, which were not kept.
@@ -380,8 +380,8 @@ kept; references on a 5 ps step at reltol 1e-4).
   steps of an LO period over 36 and 40 (19.8 and 17.9 ps) read the image
   rejection at tt up to 3.1 dB off the reference, where 15 ps reads within
   0.15 dB at tt and 0.4 dB at ss_cold and ff_hot up to 46 dB (1 dB at
-  51 dB). The step is
-  set by the chains' edges, whatever the LO frequency.
+  51 dB). The step is set by the chains' edges, whatever the LO
+  frequency.
 - Changing sources with alter in place of alterparam and reset, so that the
   netlist is read once a deck, gave the same figures to the last digit but
   no saving: a reload costs about 0.5 s against 20 to 28 s of transient a
@@ -401,8 +401,8 @@ kept; references on a 5 ps step at reltol 1e-4).
   averaged over windows ending at 200 to 250 ns (each window's reading
   lies within 0.15 dB of that mean in 20 samples and within 0.6 dB in
   all, the widest being samples above 35 dB). The bench's own readings at
-  125 ns lie within 0.8 dB of them (0.26 dB rms), and
-  every sample falls on the same side of 25 dB; 22 of 30 reach it (0.73).
+  125 ns lie within 0.8 dB of them (0.26 dB rms), and every sample falls
+  on the same side of 25 dB; 22 of 30 reach it (0.73).
   The two samples that the settling test refuses, 4 and 26, read 27.2 and
   31.3 dB there. A quadratic drift in the bench's one-period windows at
   125 ns would have been refused in 22 of 30 samples, since the drift
@@ -417,7 +417,7 @@ Where the time goes: a point costs what its devices cost (the device load
 is 74 % of a run's time, at 4.3 Newton iterations a point), and 99 of the
 273 transistors of a laimix_ir time point are the drawn replica's fingers.
 The yield bench alone runs 60 mixing runs of 8,343 points, 20 to 25
-core-minutes. The same yield run took 18.9 to 29 s of transient analysis
+core-minutes. The same yield run took 22 to 28 s of transient analysis
 alone on this machine within one hour, and 25.5 to 30.5 s with seven copies
 beside it, so the spread of the CI figures (47.4 to 55.0 core-minutes) is
 the machine's. Three recorded attempts (notes 26 and 28, and the job split

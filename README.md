@@ -384,17 +384,17 @@ included. The open items are those of the image-reject mode's first cut:
   full either. Run to 250 ns and read over two IF periods in scratch runs,
   the two refused samples reach 27.2 and 31.3 dB, 22 of 30 in all (0.73),
   and the bench's own readings lie within 0.8 dB of those, each on the
-  same side of 25 dB (doc/failures.rst, note 28). The common-gate halves' threshold mismatch moves each path's
-  DC current by about 2 %, and the half-width triode loads, about 90 mV
-  from saturation at ss_cold with one VBL for both paths, turn that into
-  path gains up to 1.4 dB apart, against the plan's 0.25 dB. Two attempts
-  are recorded (doc/failures.rst, note 27, and signoff/pending): a
-  resistive tie of the four outputs, and a loop that steers the I and Q
-  halves' gates until both paths carry the same current. The loop brought
-  every sample that settled above 32.8 dB in a scratch run, but it was not
-  committed: the settling test refused 8 of 30 samples, and the nominal
-  image rejection of the 611 MHz band at ss_cold fell to 30.1 dB, 0.1 dB
-  from its row's limit.
+  same side of 25 dB (doc/failures.rst, note 28). The common-gate halves'
+  threshold mismatch moves each path's DC current by about 2 %, and the
+  half-width triode loads, about 90 mV from saturation at ss_cold with one
+  VBL for both paths, turn that into path gains up to 1.4 dB apart,
+  against the plan's 0.25 dB. Two attempts are recorded (doc/failures.rst,
+  note 27, and signoff/pending): a resistive tie of the four outputs, and
+  a loop that steers the I and Q halves' gates until both paths carry the
+  same current. The loop brought every sample that settled above 32.8 dB
+  in a scratch run, but it was not committed: the settling test refused 8
+  of 30 samples, and the nominal image rejection of the 611 MHz band at
+  ss_cold fell to 30.1 dB, 0.1 dB from its row's limit.
 - The CI budget: signoff/laimix_ir.toml took 47.4 core-minutes in the CI
   run of section 5 against the 45 that it is given, 51.6 in the next one
   (laimix on five jobs), and 54.1, 55.0 and 48.5 in the three after it, of
@@ -409,8 +409,8 @@ included. The open items are those of the image-reject mode's first cut:
   found no coarser step, shorter window or shared run that keeps the
   figures, since the step is set by the LO chains' edges and the windows
   by the circuit's own settling. The budget stays open in signoff/pending
-  with 47.4 as its best figure. Priced on extracted blocks, which took 61
-  % longer a time point in laimix (section 10 of the plan), laimix_ir
+  with 47.4 as its best figure. Priced on extracted blocks, which took
+  61 % longer a time point in laimix (section 10 of the plan), laimix_ir
   would take about 76 core-minutes, an estimate that was not run.
 - None of laimix_ir's blocks is drawn yet.
 
