@@ -165,11 +165,11 @@ TIMED         := /usr/bin/time -f "%C: %e s wall, %U s user, %S s system"
 # The whole mixer runs six jobs at a time while the four block
 # configurations, a few minutes in all, and then the image-reject mode run
 # one after another beside it two at a time. A start-up bench is one job
-# that runs its four segments side by side, so while the whole mixer's runs
-# them, more runs than cores can be under way. With the whole mixer on all
-# eight and the rest on three, its longest start-up segment took 12.2
-# minutes against 12 a run. Each run's log is printed whole when it ends,
-# with its time line.
+# that runs its four segments side by side, so while the whole mixer's
+# start-up bench runs them, more runs than cores can be under way. With the
+# whole mixer on all eight and the rest on three, its longest start-up
+# segment took 12.2 minutes against 12 a run. Each run's log is printed
+# whole when it ends, with its time line.
 test: setup layout
 	python3 -m pytest -q
 	@mkdir -p build/ci

@@ -330,9 +330,8 @@ against 2 at 15 ps. The start-up windows after an LO event went from 0.4 to
 decks could not be cut: ending the yield runs 10 to 25 ns earlier left 13
 to 18 of 30 samples refused. The figures of this note so far come from
 scratch runs on the schematic, which were not kept. laimix_ir then took
-47.4, 51.6 and 54.1 core-minutes in three clean-clone CI runs (README,
-section 5) and 49.7 alone, still over its 45, which stays open in
-signoff/pending.
+47.4 to 55.0 core-minutes in the clean-clone CI runs of README section 5,
+still over its 45 (note 28).
 
 27. A loop that balances the paths' currents, tried for the yield
 -----------------------------------------------------------------

@@ -230,7 +230,7 @@ for .ci/run, and 30 minutes of wall time on 8 cores. The figures of one run,
 `.ci/run` on a clean clone of commit a1363c4 with an empty HOME and nothing
 else running, are given in the following table, from the time lines that it
 printed. The commits after it change only the Makefile's job counts, which
-were put back to those of a1363c4, and documents. signoff/laimix.toml and
+were put back to those of a1363c4, comments and documents. signoff/laimix.toml and
 the four block configurations ran with their blocks extracted and ended
 SIGNOFF PASS, and signoff/laimix_ir.toml ended SIGNOFF OPEN with only its
 pending row open.
@@ -381,29 +381,26 @@ included. The open items are those of the image-reject mode's first cut:
 - ir_irr_yield: at ss_cold 20 of the 28 mismatch samples that settled
   reach 25 dB of image rejection, against a share of 0.93, and two samples
   were refused by the bench's settling test, so the row is not measured in
-  full either. Run to 250 ns and read over two IF periods in scratch runs,
-  the two refused samples reach 27.2 and 31.3 dB, 22 of 30 in all (0.73),
-  and the bench's own readings lie within 0.8 dB of those, each on the
-  same side of 25 dB (doc/failures.rst, note 28). The common-gate halves'
-  threshold mismatch moves each path's DC current by about 2 %, and the
-  half-width triode loads, about 90 mV from saturation at ss_cold with one
-  VBL for both paths, turn that into path gains up to 1.4 dB apart,
-  against the plan's 0.25 dB. Two attempts are recorded (doc/failures.rst,
-  note 27, and signoff/pending): a resistive tie of the four outputs, and
-  a loop that steers the I and Q halves' gates until both paths carry the
-  same current. The loop brought every sample that settled above 32.8 dB
-  in a scratch run, but it was not committed: the settling test refused 8
-  of 30 samples, and the nominal image rejection of the 611 MHz band at
-  ss_cold fell to 30.1 dB, 0.1 dB from its row's limit.
-- The CI budget: signoff/laimix_ir.toml took 47.4 core-minutes in the CI
-  run of section 5 against the 45 that it is given, 51.6 in the next one
-  (laimix on five jobs), and 54.1, 55.0 and 48.5 in the three after it, of
-  the same benches and cells as the first, whose .ci/run took 200.6, 211.4
-  and 184.2 core-minutes and 33 minutes 7 seconds, 34 minutes 32 seconds
-  and 30 minutes 53 seconds against 180 and 30. Alone, eight jobs at a
-  time with nothing else running, it took 49.7 core-minutes in a scratch
-  run of commit 26b907e, so the same work costs from 47 to 55 core-minutes
-  from one run to the next. Three attempts are recorded: the trtol,
+  full either. Run to 250 ns and read over two IF periods in scratch runs
+  on the schematic, the two refused samples reach 27.2 and 31.3 dB, 22 of
+  30 in all (0.73), and the bench's own readings lie within 0.8 dB of
+  those, each on the same side of 25 dB (doc/failures.rst, note 28). The
+  common-gate halves' threshold mismatch moves each path's DC current by
+  about 2 %, and the half-width triode loads, about 90 mV from saturation
+  at ss_cold with one VBL for both paths, turn that into path gains up to
+  1.4 dB apart, against the plan's 0.25 dB. Two attempts are recorded
+  (doc/failures.rst, note 27, and signoff/pending): a resistive tie of the
+  four outputs, and a loop that steers the I and Q halves' gates until
+  both paths carry the same current. The loop brought every sample that
+  settled above 32.8 dB in a scratch run on the schematic, but it was not
+  committed: the settling test refused 8 of 30 samples, and the nominal
+  image rejection of the 611 MHz band at ss_cold fell to 30.1 dB, 0.1 dB
+  from its row's limit.
+- The CI budget: signoff/laimix_ir.toml took 47.4 to 55.0 core-minutes in
+  the five clean-clone CI runs of section 5 from commit a1363c4 on, all on
+  the schematic with the drawn replica, against the 45 that it is given,
+  and 49.7 alone, eight jobs at a time with nothing else running, in a
+  scratch run of commit 26b907e. Three attempts are recorded: the trtol,
   solver, step and window savings of doc/failures.rst, note 26, which took
   it from 80 core-minutes; the job split of section 5; and note 28, which
   found no coarser step, shorter window or shared run that keeps the
