@@ -330,7 +330,7 @@ against 2 at 15 ps. The start-up windows after an LO event went from 0.4 to
 decks could not be cut: ending the yield runs 10 to 25 ns earlier left 13
 to 18 of 30 samples refused. The figures of this note so far come from
 scratch runs on the schematic, which were not kept. laimix_ir then took
-47.4 to 55.0 core-minutes in the clean-clone CI runs of README section 5,
+46.8 to 55.0 core-minutes in the clean-clone CI runs of README section 5,
 still over its 45 (note 28).
 
 27. A loop that balances the paths' currents, tried for the yield
@@ -418,8 +418,9 @@ is 74 % of a run's time, at 4.3 Newton iterations a point), and 99 of the
 The yield bench alone runs 60 mixing runs of 8,343 points, 20 to 25
 core-minutes. The same yield run took 22 to 28 s of transient analysis
 alone on this machine within one hour, and 25.5 to 30.5 s with seven copies
-beside it, so the spread of the CI figures (47.4 to 55.0 core-minutes) is
-the machine's. Three recorded attempts (notes 26 and 28, and the job split
+beside it, so the spread of the CI figures (46.8 to 55.0 core-minutes in
+README section 5) is the machine's. Three recorded attempts (notes 26 and 28, and the job split
 of README section 5) found no window, tolerance or shared run that takes
 laimix_ir under 45 core-minutes without refused runs or moved figures;
-the budget stays open in signoff/pending with 47.4 as its best figure.
+the budget stays open in signoff/pending with its best figure, 46.8 in the
+CI run of commit e918e80.

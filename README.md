@@ -263,7 +263,11 @@ commit 6447630, which changed only comments after aef0990, took 211.4
 core-minutes (laimix_ir 55.0, laimix 150.9) and 34 minutes 32 seconds, and
 that of commit 26bbf36, which changed only documents after it, 184.2
 core-minutes (laimix_ir 48.5, laimix 129.8) and 30 minutes 53 seconds, its
-longest run 10.7 minutes (laimix's LO-present ramp at ss_cold). The run
+longest run 10.7 minutes (laimix's LO-present ramp at ss_cold). The run of
+commit e918e80, which changed only comments and documents after 26bbf36,
+took 168.8 core-minutes (laimix_ir 46.8, laimix 116.8) and 28 minutes 50
+seconds, inside 180 and 30, its longest run 10.1 minutes (the same
+segment). The run
 before these, of commit 994cbb4 with the benches of 17c485f, took 212.9
 core-minutes and 33 minutes 20 seconds, laimix_ir 80.0 of them.
 
@@ -396,8 +400,8 @@ included. The open items are those of the image-reject mode's first cut:
   committed: the settling test refused 8 of 30 samples, and the nominal
   image rejection of the 611 MHz band at ss_cold fell to 30.1 dB, 0.1 dB
   from its row's limit.
-- The CI budget: signoff/laimix_ir.toml took 47.4 to 55.0 core-minutes in
-  the five clean-clone CI runs of section 5 from commit a1363c4 on, all on
+- The CI budget: signoff/laimix_ir.toml took 46.8 to 55.0 core-minutes in
+  the six clean-clone CI runs of section 5 from commit a1363c4 on, all on
   the schematic with the drawn replica, against the 45 that it is given,
   and 49.7 alone, eight jobs at a time with nothing else running, in a
   scratch run of commit 26b907e. Three attempts are recorded: the trtol,
@@ -406,7 +410,7 @@ included. The open items are those of the image-reject mode's first cut:
   found no coarser step, shorter window or shared run that keeps the
   figures, since the step is set by the LO chains' edges and the windows
   by the circuit's own settling. The budget stays open in signoff/pending
-  with 47.4 as its best figure. Priced on extracted blocks, which took
+  with 46.8 as its best figure. Priced on extracted blocks, which took
   61 % longer a time point in laimix (section 10 of the plan), laimix_ir
   would take about 76 core-minutes, an estimate that was not run.
 - None of laimix_ir's blocks is drawn yet.
