@@ -46,7 +46,9 @@ The top cell ``laimix`` has the ports given in the following table.
        0.6 V), AC-coupled on chip
    * - IFP, IFN
      - out
-     - IF to the next stage, 1 pF per side
+     - IF to the next stage, 1 pF per side, DC 0.36 V (ss_cold) to 0.92 V
+       (ff_hot), 0.63 V at tt (idle bench, four extracted blocks, sign-off
+       run at commit 341752a, runs/signoff)
    * - ATP, ATN
      - out
      - analog test pins, driven only when TEST = 1, for a tester input of
@@ -168,7 +170,8 @@ corner, so a tester can also sweep the tone up to 100 MHz.
 
 With TEST low and no LO the buffer rests with both quad gates high. The
 input then stays biased and matched, and both gates are never low together
-from the end of the supply ramp on (project row idle_gates).
+from the end of a 1 us supply ramp on (project row idle_gates). After a 20 ns
+ramp both gates are still low at the end of the ramp and rise shortly after.
 
 6. LO range and start-up
 ------------------------

@@ -199,9 +199,10 @@ of the failing cases are those of the reviews, on the first-cut schematic.
        unmatched. The startup row read only bias nets, and the mixer bench
        started from the TEST = 1 operating point.
      - With no LO the LO buffer rests with both gates high, the static end
-       of make-before-break. Both gates low never occurs.
+       of make-before-break. Both gates low never occurs from the end of a
+       1 us supply ramp on.
      - Project row idle_gates (idle bench, lower gate over VDD from the end
-       of a supply ramp with no LO, every corner). The startup bench reads
+       of a 1 us supply ramp with no LO, every corner). The startup bench reads
        the RF nodes, the common sources and the IF common mode with the LO
        absent, and lorange mixes from the idle state.
    * - R16
@@ -331,6 +332,12 @@ cases are those of the review.
        README listed runs/iip3_attempts.md twice.
      - Corrected.
      - Reading of cells/laimix_load.sp and README section 7.
+   * - R34
+     - minor
+     - After a 20 ns supply ramp both gates were still low at its end; the
+       documents claimed idle_gates after any ramp.
+     - The claim names the idle bench's 1 us ramp.
+     - Datasheet section 5, README section 2.
 
 5. Review of the plan beyond the specification
 ----------------------------------------------

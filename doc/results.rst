@@ -157,7 +157,7 @@ doc/results_table.py.
      - 12.3 dB
      - met
      - four extracted blocks
-   * - Lower quad gate over VDD from the end of a supply ramp, mixing mode, LO absent
+   * - Lower quad gate over VDD from the end of a 1 us supply ramp, mixing mode, LO absent
      - at least 0.9
      - 1
      - 1

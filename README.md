@@ -60,14 +60,14 @@ The top cell `laimix` has the ports below.
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | RFP, RFN | in | RF, 50 ohm per side, AC-coupled on the board |
 | LOP, LON | in | LO sine at RF minus IF, 0.15 to 0.6 V peak per side (0.3 V nominal) from 50 ohm, AC-coupled on chip |
-| IFP, IFN | out | IF to the next stage, 1 pF per side |
+| IFP, IFN | out | IF to the next stage, 1 pF per side, DC 0.36 V (ss_cold) to 0.92 V (ff_hot), 0.63 V at tt (idle bench, four extracted blocks, sign-off run at commit 341752a, runs/signoff) |
 | ATP, ATN | out | analog test pins, driven only when TEST = 1 |
 | IREF | in | 100 uA reference current |
 | TEST, LOPOL | in | static CMOS inputs |
 
 The test mode is decoded as below. With TEST = 0 and no LO the buffer rests
 with both quad gates high, so the input stays biased and matched, and both
-gates are never low together.
+gates are never low together from the end of a 1 us supply ramp on.
 
 | TEST | LOPOL | GP | GN | Quad | IF sign |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ each run's netlist names every block as extracted by Magic.
 | IF path -3 dB frequency in test mode, RF nodes to IF pins, keeps a 100 MHz IF within 1 dB | at least 200 MHz | 280 MHz | 302 MHz | 231 MHz | met | four extracted blocks |
 | Conversion gain at 1.43 GHz with the LO at 0.15 V peak per side, mixing from the idle state | at least 10 dB | 16.2 dB | 22.7 dB | 12.2 dB | met | four extracted blocks |
 | Conversion gain at 1.43 GHz with the LO at 0.6 V peak per side, mixing from the idle state | at least 10 dB | 16.2 dB | 22.6 dB | 12.3 dB | met | four extracted blocks |
-| Lower quad gate over VDD from the end of a supply ramp, mixing mode, LO absent | at least 0.9 | 1 | 1 | 1 | met | four extracted blocks |
+| Lower quad gate over VDD from the end of a 1 us supply ramp, mixing mode, LO absent | at least 0.9 | 1 | 1 | 1 | met | four extracted blocks |
 <!-- end of results table -->
 
 The plots below are made by doc/plot_datasheet.py (`make plots`) from the
