@@ -334,8 +334,8 @@ cases are those of the review.
      - Reading of cells/laimix_load.sp and README section 7.
    * - R34
      - minor
-     - After a 20 ns supply ramp both gates were still low at its end; the
-       documents claimed idle_gates after any ramp.
+     - After a 20 ns supply ramp both gates were still low at its end, but
+       the documents claimed idle_gates after any ramp.
      - The claim names the idle bench's 1 us ramp.
      - Datasheet section 5, README section 2.
 
